@@ -1,0 +1,77 @@
+Design review
+=============
+
+The plan was read against the specification before design work started, and each case below was worked through the plan step by step. Each row gives the failing case, how much it matters, what was changed, and the bench or row that now covers it. A row that names a pending item is not covered yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 30 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - pfet_01v8 at L = 0.5 um needs about 1.1 V of VSG at ss, -40 C, so with the lvt pair the Zener voltage and both tails need about 1.9 V and the pairs never conduct together at 1.62 V or 1.71 V.
+     - blocks gm rows
+     - Every PMOS whose VSG sets headroom is drawn at L = 0.15 um and runs in weak inversion.
+     - gm bench at every corner and at 1.62, 1.71 and 1.98 V (rows gm_flat, gm_low_supply)
+   * - A square-law Zener split leaves Ib/4 in each pair at mid-rail, so mid-rail gm is 20% to 50% low.
+     - blocks gm_flat
+     - The Zener is set for Ib/2 in each pair at mid-rail in weak inversion.
+     - gm bench, gm_flat
+   * - Floating class-AB control with L = 0.5 um references needs about 2.3 V at ss_cold, so the output stage loses its quiescent current at 1.62 V.
+     - blocks gain, bandwidth and swing rows at slow corners
+     - Headroom-setting class-AB devices at L = 0.15 um, with the reference density matched to the output and floating devices.
+     - iq bench, output quiescent current at every corner (project row iq_output_spread); loop and swing rows at ss_cold and ss_hot
+   * - The class-AB references' density cannot set 110 uA in a realistic output device, and VSG(output) + VSG(floating) + the sink do not fit 1.62 V at ss_cold with the planned sizes.
+     - blocks output stage at slow corners
+     - VSG(output) + VSG(floating) + sink budgeted from the actual currents at ss_cold, 1.62 V, with the gate capacitance in the stability budget.
+     - iq bench at every corner (project row iq_output_spread); loop bench
+   * - Unity-gain bandwidth at ss_hot falls to about 4.7 MHz from 8 MHz at tt once gm flatness, high MIM capacitance and temperature are taken.
+     - risks unity_gain_bandwidth
+     - Gm of 150 uS with 2.5 pF of compensation, and enough output-stage gm to keep the second pole clear.
+     - loop bench at five common modes, every corner
+   * - A loop bench on the amplifier alone misses the calibration gate and input capacitance inside the follower loop, worth 6 to 18 degrees.
+     - risks phase_margin, step_overshoot
+     - The loop bench runs the whole buffer in normal mode, broken at the INN pin.
+     - loop bench; switch bench (project row switch_on_resistance)
+   * - With a long PMOS the transmission gate stops conducting between about 0.93 V and 1.27 V at ss_cold, 1.62 V.
+     - risks step_overshoot and follower use
+     - Gate PMOS at L = 0.15 um, sized for 2 kohm at the weak spot near 1.0 V; step and loop benches include 1.1 V.
+     - switch bench (project row switch_on_resistance); step bench
+   * - At 1.62 V a mid-rail gm dip is both the minimum and the reference, so gm_low_supply reads about 100% however deep the dip.
+     - blocks gm_low_supply as a check
+     - minimum_pct is taken against the mid-rail gm of a second sweep at 1.8 V in the same deck.
+     - gm bench
+   * - A halved trim MSB still trims about +-10 mV, and an nfet_01v8 pair with an lvt Zener passes gm_low_supply, so neither planted fault is caught.
+     - blocks the faults check
+     - Trim fault wires the steered output to the opposite folding nodes; pair fault is aimed at gm_flat.
+     - faults trim_reversed and pair_standard_vt in the sign-off run
+   * - DONE at cycle 99 leaves under one period against the 100-cycle limit once EN arrives just after an edge.
+     - risks cal_cycles
+     - Window 0 opens at the first edge that sees EN, DONE rises at cycle 97, and EN is synchronous to the clock.
+     - cal bench (cal_cycles); RTL testbench checks DONE at cycle 97
+   * - Input-referred noise is dominated by the folding sources, so larger input devices alone cannot reach 40 nV/rtHz.
+     - minor, stretch row
+     - The noise budget goes to large-area, high-Vov folding sources.
+     - noise bench (input_noise, stretch)
+   * - The nominal device's offset is about 0.1 mV, so a reversed or missing half step or a wrong first decision still passes calibration on the nominal device.
+     - risks residual_yield
+     - The cal bench also runs on three seeded mismatch samples at tt; the startup bench raises EN again with the supply up.
+     - cal bench with samples (project row cal_mismatch); startup bench
+   * - VMID is 0.81 V at 1.62 V, where an nfet_01v8 StrongARM input pair barely conducts at ss_cold.
+     - risks cal_residual, cal_cycles
+     - StrongARM input pair in nfet_01v8_lvt.
+     - cal bench at ss_cold
+   * - The electronic Zener is a local loop with no bench showing it stable, and trim units steering into the PMOS-side folding nodes have little headroom.
+     - risks step_overshoot, trim linearity
+     - Zener stability is shown by the rail-to-rail step through both handovers; trim current enters the NMOS-side folding nodes.
+     - step bench; trim bench (pending)
+   * - The search needs a settled amplifier 2 us after EN, but the startup row allows 10 us and nothing held 2 us.
+     - risks the first decision at slow corners
+     - A row of the project's own holds the follower within 5 mV of its input 2 us after EN rises with the supply up.
+     - startup bench (project row enable_settle) at every corner
+   * - EN falling in the middle of a calibration was undefined, so a search could carry on from an amplifier that was off and raise DONE with a wrong code.
+     - risks a trim at each enable
+     - Registered EN low clears DONE, CAL, FOLLOW, STROBE and the search, and every rise restarts at cycle 0 with code 32.
+     - RTL testbench (aborted and repeated enable)
