@@ -31,6 +31,7 @@ signoff: rtl
 
 # the project's own tests
 test: rtl
+	bash tests/rtl_check.sh
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -65,7 +65,7 @@ XBDN done_l 0 0 vdd vdd done sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(en) v(done) v(out) v(inp) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 10n 110u
+tran 50n 110u
 let h = vdd/2
 
 * Count periods from EN to DONE

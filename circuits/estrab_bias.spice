@@ -13,7 +13,7 @@ XM0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 
 XM1 NB EN IBIAS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM2 NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tail bias diode, 10 uA at the PMOS tail density
+* PMOS tail and class-AB bias diode, 10 uA at the PMOS tail density
 XM3 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM4 PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
@@ -36,8 +36,8 @@ XM10A XCN CASN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=4.5 ad=0.435 as=0.435 pd=
 XM11 IREFP NB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM12 IREFN PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* trim DAC reference sink, 1 uA
-XM13 ITRIM NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* trim DAC reference sink, 1.28 uA for 0.5 mV trim steps
+XM13 ITRIM NB VSS VSS sky130_fd_pr__nfet_01v8 w=2.56 l=2 ad=0.7424 as=0.7424 pd=5.7 ps=5.7
 
 * clamps that hold every bias line off while EN is low
 XM14 PB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -3,28 +3,35 @@
 .subckt estrab_output VDD VSS OUT GP GN AL BL VBP VBN EN ENB
 
 * PMOS translinear reference, each device in its own well
+* The output PMOS and its copy run near 0.02 uA a square and the floating PMOS near 0.001 uA a square,
+* so the stack stays under 1.45 V at ss, -40 C.
 XMR1 XP XP VDD VDD sky130_fd_pr__pfet_01v8 w=13.6 l=0.15 ad=3.944 as=3.944 pd=27.78 ps=27.78
 XMR2 VBP VBP XP XP sky130_fd_pr__pfet_01v8 w=225 l=0.15 ad=65.25 as=65.25 pd=450.58 ps=450.58
 CW1 VBP VSS 10f
 
 * NMOS translinear reference
-XMR3 XN XN VSS VSS sky130_fd_pr__nfet_01v8 w=11.3 l=0.2 ad=3.277 as=3.277 pd=23.18 ps=23.18
+* This loop sets most of the quiescent current, since the floating NMOS carries most of the branch.
+XMR3 XN XN VSS VSS sky130_fd_pr__nfet_01v8 w=14.2 l=0.25 ad=4.118 as=4.118 pd=28.98 ps=28.98
 XMR4 VBN VBN XN VSS sky130_fd_pr__nfet_01v8_lvt w=15.4 l=0.3 ad=4.466 as=4.466 pd=31.38 ps=31.38
 CW2 VBN VSS 10f
 
 * floating class-AB pair
+* The floating NMOS is 0.3 um long because drain-induced barrier lowering at 0.15 um starved the
+* output devices at ss, -40 C, where this device sees only 0.2 V.
 XMFP GN VBP GP GP sky130_fd_pr__pfet_01v8 w=300 l=0.15 ad=87 as=87 pd=600.58 ps=600.58
 XMFN GP VBN GN VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.3 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * floating source of the mirror branch, a copy of the class-AB pair
+* Its NMOS is twice as wide because the mirror gate sits above the output NMOS gate.
 XMFPL BL VBP AL AL sky130_fd_pr__pfet_01v8 w=300 l=0.15 ad=87 as=87 pd=600.58 ps=600.58
 XMFNL AL VBN BL VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.3 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * output devices
 XMOP OUT GP VDD VDD sky130_fd_pr__pfet_01v8 w=1000 l=0.15 ad=290 as=290 pd=2000.58 ps=2000.58
-XMON OUT GN VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.2 ad=116 as=116 pd=800.58 ps=800.58
+XMON OUT GN VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=0.25 ad=145 as=145 pd=1000.58 ps=1000.58
 
-* Miller compensation with nulling resistors
+* Miller compensation, 1.25 pF a side
+* The nulling resistors (about 5.5 kohm) place a left-half-plane zero near 25 MHz.
 XCP CP OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XRP CP GP VSS sky130_fd_pr__res_high_po w=1 l=18
 XCN CN OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25

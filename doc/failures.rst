@@ -22,3 +22,58 @@ Transmission gate width
 -----------------------
 
 Gates of 10 um devices with bodies on the rails measured 42 kohm near 0.95 V at ss, -40 C, 1.62 V, where the plan's device-level estimate was 28 kohm, and 75/150 um gates still gave 3.8 kohm. The normal-mode and follower gates are now 150 um (nfet_01v8_lvt) with 350 um (pfet_01v8), which gives 1.73 kohm there. The price is 0.57 pF to 0.78 pF at INNI, inside the follower loop. Shown by ``signoff sim signoff/estrab.toml switch --corner ss_cold`` on 2026-12-20.
+
+Low-rail gm half the high-rail gm
+---------------------------------
+
+With equal tails, gm near the bottom rail (PMOS pair alone) was half of gm near the top rail (NMOS pair alone), because pfet_01v8 at L = 0.15 um reaches a gm/ID of only about 14 in weak inversion against about 24 for the lvt NMOS. The tails are now unequal (14.5 uA NMOS, 26 uA PMOS). Shown by the gm bench at tt on 2026-12-20.
+
+Zener split drifting with common mode
+-------------------------------------
+
+A plain diode-stack Zener left gm sloping by about 20% across mid-rail, because drain-induced barrier lowering in the 0.15 um PMOS moves the pair's VSG as its VSD grows with common mode while the Zener's stays fixed. The Zener PMOS now drains into an lvt mirror near the pair's drain level, and its current returns into the NMOS tail through a PMOS mirror. Shown by the gm bench at tt on 2026-12-20.
+
+Folding sinks in triode
+-----------------------
+
+The first folded cascode gave 25 dB to 50 dB of gain, because the single-diode cascode bias put the folding nodes near 0.1 V. The cascode bias is now a cascode copy stacked on a triode device, with the NMOS cascodes at L = 2 um. A later version still gave 66 dB at ss_hot and 0.2 V common mode, from too little VDS on the NMOS cascode, which a lower CASN and an output NMOS at L = 0.25 um fixed. Shown by the loop bench at tt and ss_hot on 2026-12-20.
+
+Class-AB stack at slow and cold
+-------------------------------
+
+With the plan's stacked references at 0.0005 uA a square, VBP fell to 0.08 V at ss, -40 C, 1.62 V and the output devices carried 45 uA instead of about 110 uA. The output PMOS is now 1000/0.15 at about 0.02 uA a square, the NMOS loop sets most of the quiescent current, and the floating NMOS and its reference are 0.3 um long, because barrier lowering at 0.15 um starved the output at ss_cold. The output devices now carry 72 uA at ss_cold against 117 uA at tt. Shown by the iq bench at ss_cold on 2026-12-20.
+
+PMOS cascodes in triode at slow and hot
+---------------------------------------
+
+At ss_hot the output PMOS gate sat high (VSG 0.47 V) and pushed the PMOS cascodes into triode. The folding sources run at about 0.2 V of overdrive instead of 0.25 V, and the cascode bias has a wider triode device. Shown by the loop bench at ss_hot on 2026-12-20.
+
+Nulling resistor too large
+--------------------------
+
+About 9 kohm in series with each Miller capacitor raised the bandwidth and cut the phase margin at ss_cold. It is now about 5.5 kohm of res_high_po. Shown by the loop bench at ss_cold on 2026-12-20.
+
+Trim step smaller than planned
+------------------------------
+
+The input tails were raised for bandwidth, which raised Gm, so the 38 nA trim unit gave 0.39 mV steps at tt and only about +-12.6 mV of range. The DAC reference was raised to 1.28 uA and the unit devices widened to 0.54 um at the same VSG, which gives 0.50 mV steps at tt, 0.37 mV at ss_cold, 0.61 mV at ss_hot and 0.33 mV at ff_cold. Shown by a development deck that reads the follower offset at codes 0, 32 and 63 at each corner on 2026-12-20.
+
+Latch offset from kick-back
+---------------------------
+
+The first StrongARM latch showed a -12 mV systematic offset, because the input pair's gate charge landed unequally on OUT (20 pF) and VMID (about 0.5 pF). Each input now sits behind a filter of about 47 kohm of res_high_po and 0.2 pF of MIM, which brings the nominal offset to -0.01 mV. A NAND latch hung directly on the StrongARM outputs also shifted the threshold by 6.3 mV, because it loads one side more than the other; inverters and a NOR latch fixed it. Shown by the latch development deck at tt on 2026-12-20.
+
+Latch leakage at fast and hot
+-----------------------------
+
+At ff, 85 C, 1.62 V the 0.15 um reset PMOS leaked about 30 nA each. They are now 0.25 um long, which brings the decided leakage from 145 nA to 66 nA. Shown by the latch development deck at that crossing on 2026-12-20.
+
+Bench control-language faults
+-----------------------------
+
+Three bench faults gave wrong figures before they were found. A parameter written as ``{vdd}`` inside a ``.control`` section is not replaced, so the loop bench swept common modes of 2 V and 4 V; the decks now pass the supply through ``.csparam``. In a ``let`` statement, ``>`` and ``<`` redirect output instead of comparing, so the startup bench read 0 us; the decks use ``gt`` and ``ge``. ``meas`` does not work on a noise analysis, so the noise bench runs one frequency point. Shown by ``signoff sim`` of the loop, startup and noise benches at tt on 2026-12-20.
+
+gm flatness at ss_hot and ff_cold
+---------------------------------
+
+The gm deviation over 0 V to VDD stays near 21% at ss_hot and ff_cold, against the 20% of gm_flat, while tt and ss_cold are near 15%. The largest deviation is the dip at the handover near the top rail, where the PMOS tail leaves saturation. Three attempts are recorded. The diode-stack Zener gave about 20% of slope across mid-rail (see above). The mirrored Zener at the first tail currents left the low rail at half the high rail's gm. With unequal tails and the mirrored Zener, sweeping the Zener width moves the two corners in opposite directions (tt and ss_hot want more Zener current, ff_cold wants less), and the best width gives about 21.5%. The row stays in ``signoff/pending`` with its figure. Shown by ``signoff sim signoff/estrab.toml gm --corner ss_hot --at vdd=1.71,1.98`` and the same at ff_cold on 2026-12-20.
