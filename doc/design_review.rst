@@ -21,11 +21,11 @@ The plan was read against the specification before design work started, and each
      - gm bench, gm_flat
    * - Floating class-AB control with L = 0.5 um references needs about 2.3 V at ss_cold, so the output stage loses its quiescent current at 1.62 V.
      - blocks gain, bandwidth and swing rows at slow corners
-     - Headroom-setting class-AB devices at L = 0.15 um, with the reference density matched to the output and floating devices.
-     - iq bench, output quiescent current at every corner (project row iq_output_spread); loop and swing rows at ss_cold and ss_hot
+     - Headroom-setting class-AB PMOS at L = 0.15 um in weak inversion. The output PMOS is 1000/0.15 at about 0.02 uA a square, and the NMOS loop sets most of the quiescent current.
+     - iq bench, output quiescent current at every corner (project row iq_output_spread, 72 uA to 143 uA); loop and swing rows at ss_cold and ss_hot
    * - The class-AB references' density cannot set 110 uA in a realistic output device, and VSG(output) + VSG(floating) + the sink do not fit 1.62 V at ss_cold with the planned sizes.
      - blocks output stage at slow corners
-     - VSG(output) + VSG(floating) + sink budgeted from the actual currents at ss_cold, 1.62 V, with the gate capacitance in the stability budget.
+     - The stack was budgeted from the simulated currents at ss_cold, 1.62 V. The floating NMOS and its reference are 0.3 um long, because barrier lowering at 0.15 um starved the output, and the output devices' gate capacitance is inside the loop bench.
      - iq bench at every corner (project row iq_output_spread); loop bench
    * - Unity-gain bandwidth at ss_hot falls to about 4.7 MHz from 8 MHz at tt once gm flatness, high MIM capacitance and temperature are taken.
      - risks unity_gain_bandwidth

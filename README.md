@@ -22,7 +22,35 @@ The input stage is a pair of complementary differential pairs (nfet_01v8_lvt and
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/estrab.toml` on 2026-12-20, at the four corners of the limits file (tt 1.8 V 27 C; ss 1.62 V -40 C; ss 1.62 V 85 C; ff 1.98 V -40 C) unless the row names fewer. Each is the worst over the corners that the row is judged at, and every one is simulated from the schematics (no layout is extracted yet). Rows marked pending stand in `signoff/pending`.
+
+| Row | Limit | Worst figure | At | Status |
+|---|---|---|---|---|
+| Residual offset after calibration, whole circuit with logic (calibration_typical) | at most 0.6 mV | 0.005 mV | tt | met |
+| Residual offset after calibration, nominal device (cal_residual) | at most 0.6 mV | 0.11 mV | ss_hot | met |
+| Clock cycles from enable to done (cal_cycles) | at most 100 | 97.5 | every corner | met |
+| Residual offset on three seeded mismatch samples (cal_mismatch, project row) | at most 0.6 mV | 0.18 mV | tt, sample 3 | met |
+| Residual offset yield over 40 samples (residual_yield) | 38 of 40 | not built | ss_cold | pending |
+| Offset before and after trim at three common modes (six reports) | reported | not built | tt | pending |
+| Input-stage gm deviation, 1.71 V and 1.98 V (gm_flat) | at most 20% | 21.5% | ff_cold, 1.71 V | pending |
+| Least input-stage gm at 1.62 V against mid-rail at 1.8 V (gm_low_supply) | at least 60% | 76.4% | ff_cold | met |
+| Open-loop DC gain (dc_gain) | at least 70 dB | 71.7 dB | ss_hot | met |
+| Unity-gain bandwidth (unity_gain_bandwidth) | at least 5 MHz | 5.15 MHz | ss_hot | met |
+| Phase margin (phase_margin) | at least 55 deg | 56.4 deg | ss_cold | met |
+| Output distance from VDD, sourcing 1 mA at 1.62 V (swing_high) | at most 100 mV | 4.3 mV | ss_hot | met |
+| Output distance from ground, sinking 1 mA at 1.62 V (swing_low) | at most 100 mV | 3.2 mV | ss_hot | met |
+| Quiescent current, including the 10 uA reference (quiescent_current) | at most 400 uA | 264 uA | tt | met |
+| Follower step overshoot (step_overshoot) | at most 20% | 15.8% | ss_cold | met |
+| Settling after a 10 us supply ramp (startup) | at most 10 us | 0 us | every corner | met |
+| Settling after EN rises with the supply up (enable_settle, project row) | at most 2 us | 0.72 us | ff_cold | met |
+| Normal-mode gate on-resistance (switch_on_resistance, project row) | at most 2 kohm | 1.73 kohm | ss_cold | met |
+| Output devices' quiescent current (iq_output_spread, project row) | 58.5 uA to 234 uA | 72 uA to 143 uA | ss_cold, ff_cold | met |
+| Input noise at 10 kHz (input_noise, stretch) | at most 40 nV/rtHz | 54.3 nV/rtHz | tt | unmet, gates nothing |
+| Model against transistors (model_offset, model_code) | 0.15 mV, 1 step | not built | every corner | pending |
+| Search logic bench and reset test (logic_bench, logic_reset) | 0 failures | not built as sign-off benches | tt | pending |
+| OpenROAD flow on the search logic (flow_violations, flow_slack_slow, flow_slack_fast) | 0, no negative slack | not built | tt | pending |
+
+The search logic's own testbench (`tests/rtl_check.sh`, run by `make test`) passes its 1415 checks in Icarus, including an aborted and a repeated enable, and the RTL lints clean in Verilator and synthesises in Yosys. The trim step, read from the follower offset at codes 0, 32 and 63, is 0.50 mV at tt, 0.37 mV at ss_cold, 0.61 mV at ss_hot and 0.33 mV at ff_cold. These four figures come from a development follower deck run with `signoff sim` on 2026-12-20, which is not kept in the repository; the trim bench will measure them in sign-off.
 
 ## Running it
 
