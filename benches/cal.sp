@@ -9,7 +9,7 @@ ESTRAB calibration transient with the search logic
 .include $ROOT/circuits/estrab_latch.spice
 .include $ROOT/circuits/estrab_amp.spice
 .include $ROOT/circuits/estrab.spice
-.csparam vdd = {vdd}
+.csparam supply = {vdd}
 
 * Supplies and references
 VDD vdd 0 {vdd}
@@ -66,7 +66,7 @@ XBDN done_l 0 0 vdd vdd done sky130_fd_sc_hd__buf_2
 set num_threads=1
 save v(en) v(done) v(out) v(inp) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 tran 50n 110u
-let h = vdd/2
+let h = supply/2
 
 * Count periods from EN to DONE
 meas tran t_en when v(en)=$&h rise=1

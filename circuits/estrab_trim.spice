@@ -6,7 +6,8 @@
 * Twenty-six units in parallel set Iu to 1/26 of the 1.28 uA drawn from ITRIM (49 nA),
 * which gives 0.5 mV steps against the input stage's Gm at tt. A unit is 0.54/20 over
 * 0.54/10, because the kit's models end at L = 20 and one device of 0.42/20 gives
-* sigma(I)/I near 2% at ff, -40 C. The stack gives 1% to 1.5%.
+* sigma(I)/I near 2% at ff, -40 C. A 0.42 um stack gave 1.0% to 1.4%, and the wider
+* unit has more area.
 XR0A MR0 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
 XR0B ITRIM ITRIM MR0 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
 XR1A MR1 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
