@@ -3,10 +3,11 @@
 CONFIG := signoff/estrab.toml
 CORNER ?= tt
 BENCH ?= cal
+JOBS ?= 4
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl cal sim signoff test clean
+.PHONY: all rtl cal sim signoff test crossings clean
 
 all: rtl
 
@@ -28,6 +29,10 @@ sim: rtl
 # whole sign-off run
 signoff: rtl
 	signoff run $(CONFIG)
+
+# each block's shortest bench at the crossings, outside CI
+crossings: rtl
+	$(PYTHON) crossings/run.py -j $(JOBS)
 
 # the project's own tests
 test: rtl

@@ -1,10 +1,12 @@
-ESTRAB input-referred noise as a follower
+ESTRAB input-referred noise as a follower, at the pins
 .include $ROOT/circuits/estrab_amp.spice
+.include $ROOT/circuits/estrab.spice
 
-* supply and reference
+* supply, reference and calibration midpoint
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 vmidsrc vmidsrc 0 {vdd/2}
+rmid vmidsrc vmid 1k
 
 * follower at VDD/2, driven without source resistance
 vin inp 0 dc {vdd/2} ac 1
@@ -13,8 +15,8 @@ vin inp 0 dc {vdd/2} ac 1
 cload out 0 20p
 rload out vmidsrc 10k
 
-* normal mode, code 32
-xamp vdd 0 inp out out ibias vdd 0 0 0 0 0 0 vdd estrab_amp
+* normal mode follower through the calibration gates, code 32
+xdut vdd 0 inp out out vmid ibias vdd 0 0 0 0 0 0 0 0 vdd cmp estrab
 
 .control
 set num_threads=1
