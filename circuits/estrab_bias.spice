@@ -18,16 +18,17 @@ XM3 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=8
 XM4 PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * folding source bias diode, 5 uA at the folding source density
-XM5 PF PF VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2.2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM5 PF PF VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2.2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XM6 PF NB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * PMOS cascode bias, a cascode copy over a triode device that stands for the folding source
-XM7A XCP CASP VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=2.2 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* The triode device is wide so that the folding sources keep only about 0.19 V of VSD.
+XM7A XCP CASP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM7 CASP CASP XCP VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM8 CASP NB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * NMOS cascode bias, a cascode copy over a triode device that stands for the folding sink
-XM9 CASN PF VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2.2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM9 CASN PF VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2.2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XM10 CASN CASN XCN VSS sky130_fd_pr__nfet_01v8 w=11.8 l=2 ad=3.422 as=3.422 pd=24.18 ps=24.18
 XM10A XCN CASN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=4.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 

@@ -2,14 +2,15 @@
 
 .subckt estrab_fold VDD VSS PF CASP CASN FPL FPR FNL FNR AL BL GP GN
 
-* PMOS folding sources, 20 uA, 106 um2 for offset and noise
-* Overdrive is about 0.2 V, not more, to leave the cascode and the output PMOS gate their headroom at ss, 85 C.
-XM1 FPL PF VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=2.2 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XM2 FPR PF VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=2.2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* PMOS folding sources, 20 uA, 211 um2 for offset and noise
+* Overdrive is about 0.14 V so that the source and its cascode fit together under the output PMOS's
+* VSG, which falls to about 0.35 V at ff, 85 C with the output near ground.
+XM1 FPL PF VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=2.2 ad=27.84 as=27.84 pd=192.58 ps=192.58
+XM2 FPR PF VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=2.2 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
-* PMOS cascodes
-XM3 AL CASP FPL VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XM4 GP CASP FPR VDD sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* PMOS cascodes, wide for a low saturation voltage
+XM3 AL CASP FPL VDD sky130_fd_pr__pfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XM4 GP CASP FPR VDD sky130_fd_pr__pfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * NMOS cascodes
 XM5 BL CASN FNL VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58

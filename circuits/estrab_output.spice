@@ -3,9 +3,10 @@
 .subckt estrab_output VDD VSS OUT GP GN AL BL VBP VBN EN ENB
 
 * PMOS translinear reference, each device in its own well
-* The output PMOS and its copy run near 0.02 uA a square and the floating PMOS near 0.001 uA a square,
-* so the stack stays under 1.45 V at ss, -40 C.
-XMR1 XP XP VDD VDD sky130_fd_pr__pfet_01v8 w=13.6 l=0.15 ad=3.944 as=3.944 pd=27.78 ps=27.78
+* The output PMOS and its copy run near 0.05 uA a square and the floating PMOS near 0.001 uA a square,
+* so the stack stays under 1.5 V at ss, -40 C. The output PMOS is narrow to raise its VSG, which gives
+* the PMOS folding path its headroom at ff, 85 C.
+XMR1 XP XP VDD VDD sky130_fd_pr__pfet_01v8 w=4.08 l=0.15 ad=1.1832 as=1.1832 pd=8.74 ps=8.74
 XMR2 VBP VBP XP XP sky130_fd_pr__pfet_01v8 w=225 l=0.15 ad=65.25 as=65.25 pd=450.58 ps=450.58
 CW1 VBP VSS 10f
 
@@ -27,7 +28,7 @@ XMFPL BL VBP AL AL sky130_fd_pr__pfet_01v8 w=300 l=0.15 ad=87 as=87 pd=600.58 ps
 XMFNL AL VBN BL VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.3 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * output devices
-XMOP OUT GP VDD VDD sky130_fd_pr__pfet_01v8 w=1000 l=0.15 ad=290 as=290 pd=2000.58 ps=2000.58
+XMOP OUT GP VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=0.15 ad=87 as=87 pd=600.58 ps=600.58
 XMON OUT GN VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=0.25 ad=145 as=145 pd=1000.58 ps=1000.58
 
 * Miller compensation, 1.25 pF a side
