@@ -32,10 +32,13 @@ XM9 CASN PF VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2.2 ad=6.96 as=6.96 pd=48.58 
 XM10 CASN CASN XCN VSS sky130_fd_pr__nfet_01v8 w=11.8 l=2 ad=3.422 as=3.422 pd=24.18 ps=24.18
 XM10A XCN CASN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=4.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* class-AB reference currents, 1.5 uA (PMOS stack) and 2.5 uA (NMOS stack), from the
+* class-AB reference currents, 1.5 uA (PMOS stack) and 3.5 uA (NMOS stack), from the
 * low-overdrive lines because each stack leaves its source only about 0.2 V at ss, -40 C
+* The NMOS reference sets the output current at the cold corners, where the PMOS stack is squeezed
+* and its floating device nearly off. Its value trades the output stage's gm at ss_cold against
+* the output current at ff_hot.
 XM11 IREFP NB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM12 IREFN PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM12 IREFN PB VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * trim DAC reference sink, 1.28 uA for 0.5 mV trim steps
 XM13 ITRIM NB VSS VSS sky130_fd_pr__nfet_01v8 w=2.56 l=2 ad=0.7424 as=0.7424 pd=5.7 ps=5.7

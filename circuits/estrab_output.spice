@@ -12,7 +12,7 @@ CW1 VBP VSS 10f
 
 * NMOS translinear reference
 * This loop sets most of the quiescent current, since the floating NMOS carries most of the branch.
-XMR3 XN XN VSS VSS sky130_fd_pr__nfet_01v8 w=14.2 l=0.25 ad=4.118 as=4.118 pd=28.98 ps=28.98
+XMR3 XN XN VSS VSS sky130_fd_pr__nfet_01v8 w=7.1 l=0.25 ad=2.059 as=2.059 pd=14.78 ps=14.78
 XMR4 VBN VBN XN VSS sky130_fd_pr__nfet_01v8_lvt w=15.4 l=0.3 ad=4.466 as=4.466 pd=31.38 ps=31.38
 CW2 VBN VSS 10f
 
@@ -28,15 +28,17 @@ XMFPL BL VBP AL AL sky130_fd_pr__pfet_01v8 w=300 l=0.15 ad=87 as=87 pd=600.58 ps
 XMFNL AL VBN BL VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.3 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * output devices
+* The NMOS is narrow to keep the gate capacitance, and with it the pole behind the nulling resistor, small.
 XMOP OUT GP VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=0.15 ad=87 as=87 pd=600.58 ps=600.58
-XMON OUT GN VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=0.25 ad=145 as=145 pd=1000.58 ps=1000.58
+XMON OUT GN VSS VSS sky130_fd_pr__nfet_01v8 w=250 l=0.25 ad=72.5 as=72.5 pd=500.58 ps=500.58
 
-* Miller compensation, 1.25 pF a side
-* The nulling resistors (about 5.5 kohm) place a left-half-plane zero near 25 MHz.
-XCP CP OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XRP CP GP VSS sky130_fd_pr__res_high_po w=1 l=18
-XCN CN OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XRN CN GN VSS sky130_fd_pr__res_high_po w=1 l=18
+* Miller compensation, 1.35 pF a side
+* The nulling resistors (about 10 kohm) place a left-half-plane zero near 13 MHz. Do not lengthen
+* them: at ss_cold and ff_cold the pole of the resistor and the gate capacitance then enters the crossover.
+XCP CP OUT sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XRP CP GP VSS sky130_fd_pr__res_high_po w=1 l=30
+XCN CN OUT sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XRN CN GN VSS sky130_fd_pr__res_high_po w=1 l=30
 
 * output off while EN is low
 XMD1 GP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
