@@ -77,3 +77,23 @@ gm flatness at ss_hot and ff_cold
 ---------------------------------
 
 The gm deviation over 0 V to VDD stays near 21% at ss_hot and ff_cold, against the 20% of gm_flat, while tt and ss_cold are near 15%. The largest deviation is the dip at the handover near the top rail, where the PMOS tail leaves saturation. Four attempts are recorded. The diode-stack Zener gave about 20% of slope across mid-rail (see above). The mirrored Zener at the first tail currents left the low rail at half the high rail's gm. With unequal tails and the mirrored Zener, sweeping the Zener width moves the two corners in opposite directions (tt and ss_hot want more Zener current, ff_cold wants less), and the best width gives about 21.5%. A fourth attempt swept the Zener PMOS width (442 um to 900 um), the Zener NMOS width (73 um to 216 um) and the return ratio (0.5 to 0.86), including sizes that match the Zener's current densities to the pairs' at the mid-rail split. Matched densities narrow the spread of the mid-rail gm between corners, but every point that brings ss_hot under 20% leaves ff_cold between 21.7% and 31%, and the reverse, so the sizes above were kept. The row stays in ``signoff/pending`` with its figure. The next step is to give the Zener NMOS the pair's drain voltage, because its diode connection leaves it with less drain-induced barrier lowering than the pair. Shown by ``signoff sim signoff/estrab.toml gm --corner ss_hot --at vdd=1.71,1.98`` and the same at ff_cold on 2026-12-20.
+
+Gain at fast and hot, low supply
+--------------------------------
+
+At ff_hot (1.62 V) the loop bench gave 57.7 dB at 0.81 V common mode and 65.2 dB at 1.98 V, against 70 dB. The output PMOS needed only 0.34 V of VSG there, and 0.29 V at 0.2 V common mode, where it sees 1.42 V of VSD and barrier lowering cuts its threshold to 0.33 V. The PMOS folding sources kept 0.25 V to 0.29 V of VSD, so the cascodes under GP had 0.04 V to 0.08 V and were in triode. The folding path now needs less and the output PMOS gives more. The folding sources are twice as wide at the same length (overdrive near 0.14 V, vdsat 0.126 V), the cascodes are 160 um wide (vdsat 0.086 V), and the triode device of the cascode bias is 8 um wide, so that the folding nodes sit about 0.19 V below VDD. The output PMOS and its translinear copy are 0.3 times as wide, which raises its VSG by about 0.05 V at every corner. The gain climbed from 57.7 dB through 61.0 dB (cascodes and bias), 69.4 dB (output PMOS) and 70.7 dB (bias) to 71.6 dB (folding sources), and is 72.1 dB at 1.62 V and 73.1 dB at 1.98 V with the later output-stage changes. Shown by ``signoff sim signoff/estrab.toml loop --corner ff_hot -j 2 --at vdd=1.62,1.98`` on 2026-12-20.
+
+Phase margin and overshoot at slow and cold
+-------------------------------------------
+
+At ss_cold (1.62 V, fast passives) the phase margin was 45.4 deg and then 44.5 deg after the gain fix, and the 0.2 V to 1.42 V step overshot by 26%. The loop phase fell 22.6 deg below -90 deg at 3 MHz, which places the output pole near 7 MHz, no higher than the crossover. The output stage was starved: at 1.62 V and -40 C the PMOS translinear stack leaves VBP only 0.085 V to 0.13 V, the floating PMOS carries about 2 uA, and the floating NMOS carries the rest of the branch, so the NMOS loop alone set 30 uA (PMOS) and 61 uA (NMOS) in the output devices at 0.5 V output. Doubling the NMOS class-AB reference lifted the margin to 69 deg at that common mode, but the output current at the fast corners bounds that reference (see the trials below). The NMOS reference is now 3.5 uA instead of 2.5 uA, the output NMOS is 250 um instead of 500 um (with its translinear copy halved), the nulling resistors are 30 squares instead of 18, and the Miller capacitors are 26 um square instead of 25 um. The margin is now 60.6 deg at 1.62 V and 66.8 deg at 1.98 V, and the worst overshoot is 14.3%. Shown by ``signoff sim signoff/estrab.toml loop --corner ss_cold -j 2 --at vdd=1.62,1.98`` and the same with the step bench on 2026-12-20.
+
+Bandwidth at hot
+----------------
+
+The unity-gain bandwidth was 4.27 MHz at ss_hot, 1.98 V and 4.95 MHz at ff_hot, 1.62 V, against 5 MHz. The same starved output stage held the crossover down: the larger NMOS reference alone raised ss_hot at 1.98 V from 4.18 MHz to 6.40 MHz. With the longer nulling resistors, whose zero falls lower at the slow passives of the hot corners, the least bandwidth is 5.74 MHz (ff_hot, 1.62 V, 0.2 V common mode) and the most 13.6 MHz (ff_cold, 1.98 V). Input tails that rise with temperature were not used. A tail current set by a delta-VGS across res_high_po is 14% lower at the high-resistance corners and 3% lower again from the resistor's temperature coefficient at 85 C, so by the kit's resistor parameters it would rise only about 1.5% at ss_hot and ff_hot while falling about 6% at the cold corners. Shown by ``signoff sim signoff/estrab.toml loop --corner ss_hot -j 2 --at vdd=1.62,1.98`` and the same at ff_hot and ff_cold on 2026-12-20.
+
+Output-stage trials that were reverted
+--------------------------------------
+
+Four changes made on the way failed and were undone. A floating PMOS pair of 100 um instead of 300 um, meant to cut the gate-node capacitance, gained 0.3 deg at ss_cold but weakened the PMOS translinear loop, so the output PMOS fell to 141 uA and 0.30 V of VSG at ff_hot and 0.2 V common mode and the gain dropped to 62.3 dB. An output PMOS of 200 um gave 67.2 dB at ff_hot and 55.3 deg at ss_cold, because the cold output current fell to 101 uA. A PMOS class-AB reference of 1.0 uA instead of 1.5 uA lowered the output current at ff_hot to 183 uA but also the gain there to 70.0 dB. An NMOS reference of 4.25 uA put 238 uA in the output devices at ff_cold and ff_hot, against 234 uA, and held the margin at ss_cold near 56 deg, because the crossover rose with the output stage's gm. Nulling resistors of 40 squares cut the margin at ff_cold, 1.98 V to 38.3 deg. Shown by the loop and iq benches with ``signoff sim`` at ss_cold, ff_cold and ff_hot on 2026-12-20.
