@@ -3,9 +3,11 @@
 .subckt estrab_output VDD VSS OUT GP GN AL BL VBP VBN EN ENB
 
 * PMOS translinear reference, each device in its own well
-* The output PMOS and its copy run near 0.05 uA a square and the floating PMOS near 0.001 uA a square,
-* so the stack stays under 1.5 V at ss, -40 C. The output PMOS is narrow to raise its VSG, which gives
-* the PMOS folding path its headroom at ff, 85 C.
+* The output PMOS and its copy run between 0.05 and 0.1 uA a square and the floating PMOS near
+* 0.001 uA a square. The output PMOS is narrow to raise its VSG, which gives the PMOS folding path
+* its headroom at ff, 85 C. At ss, -40 C, 1.62 V this leaves VBP about 0.09 V and the floating pair
+* about 0.05 V at mid-rail, so there the floating PMOS is off and the NMOS loop alone sets the
+* quiescent current.
 XMR1 XP XP VDD VDD sky130_fd_pr__pfet_01v8 w=4.08 l=0.15 ad=1.1832 as=1.1832 pd=8.74 ps=8.74
 XMR2 VBP VBP XP XP sky130_fd_pr__pfet_01v8 w=225 l=0.15 ad=65.25 as=65.25 pd=450.58 ps=450.58
 CW1 VBP VSS 10f
