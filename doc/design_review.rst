@@ -75,3 +75,45 @@ The plan was read against the specification before design work started, and each
      - risks a trim at each enable
      - Registered EN low clears DONE, CAL, FOLLOW, STROBE and the search, and every rise restarts at cycle 0 with code 32.
      - RTL testbench (aborted and repeated enable)
+
+Review of the whole circuit at typical
+--------------------------------------
+
+The first whole circuit was then run at the crossings of process, supply, temperature and passives, and read block by block. The calibration held everywhere it was tried, and the signal path did not. The sign-off corners now pair each process with both passive extremes (ss_cold and ff_cold with fast passives, ss_hot and ff_hot with slow passives), and the loop and step rows run at 1.62 V and 1.98 V at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 30 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ff, 85 C, 1.62 V the output PMOS needs only about 0.3 V of VSG, so GP sat at 1.28 V under PMOS folding nodes at 1.33 V to 1.37 V. The PMOS cascodes were in triode and the gain fell to 57.7 dB.
+     - blocks dc_gain
+     - The output PMOS is narrower (300 um), which raises its VSG by about 0.05 V, and the folding sources and cascodes are twice as wide, so they need 0.13 V and 0.09 V. At ff_hot and 0.2 V common mode the folding source keeps 0.19 V and the cascode 0.18 V.
+     - loop bench at every corner and both supply ends (dc_gain)
+   * - At ss, -40 C, 1.62 V with fast passives the phase margin was 45.4 deg and the rail-to-rail follower step overshot by 26%, because the output stage was starved while the smaller MIM capacitance raised the crossover.
+     - blocks phase_margin, step_overshoot
+     - More NMOS class-AB reference current (3.5 uA), a narrower output NMOS for less gate capacitance, nulling resistors of about 10 kohm and 1.35 pF a side. The output devices carry 102 uA at ss_cold.
+     - loop and step benches at every corner and both supply ends; iq bench (project row iq_output_spread)
+   * - The unity-gain bandwidth fell to 4.27 MHz at ss, 85 C, 1.98 V and spread over 4.3 MHz to 13.4 MHz across the corners.
+     - blocks unity_gain_bandwidth
+     - Feeding the output stage moved its pole away from the crossover, which raised the hot corners most. Input tails that rise with temperature were not used, because a delta-VGS current across res_high_po rises only about 1.5% at the hot corners, where the slow passives already raise the resistance. The tails stay fixed, so the spread is narrower (5.7 MHz to 13.6 MHz) but not removed.
+     - loop bench at every corner and both supply ends (unity_gain_bandwidth)
+   * - The gm deviation was 21.5% at ff, -40 C, 1.71 V and 21.4% at ss, 85 C, because the mid-rail split moved between corners and each handover dipped where a tail left saturation.
+     - blocks gm_flat
+     - See the input stage's Zener in the schematic and the gm flatness notes in the failure log.
+     - gm bench at every corner; gm row of the drawn input stage
+   * - The noise bench drove the amplifier core directly, so the normal-mode transmission gates were missing from the figure.
+     - minor (stretch row)
+     - The noise bench runs the whole buffer in normal mode as a follower at its pins.
+     - noise bench (input_noise, stretch)
+   * - The trim DAC file spelt out 225 nearly identical device lines, which no reader checks.
+     - style
+     - The DAC unit is described once as a subcircuit and instantiated once for each unit, so each unit keeps its own mismatch draw.
+     - netlist rule test; cal and trim benches
+   * - The swing bench's low-rail headroom of a few mV was refused at some crossings as a figure that seems to lack its prefix.
+     - minor
+     - The swing bench names both headroom figures in its as_printed list.
+     - swing bench (swing_high, swing_low)
