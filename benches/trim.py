@@ -1,0 +1,266 @@
+#!/usr/bin/env python3
+"""ESTRAB trim search on one mismatch sample."""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import MID_CODE, search  # noqa: E402
+
+DECK = ROOT / "benches" / "trim.sp"
+LIMIT_MV = 0.6
+LATCH_RANGE = 0.040
+LATCH_RESOLUTION = 2.5e-3
+LATCH_STEP = "1n"
+STROBE_READ = 175e-9
+STROBE_STOP = 200e-9
+WINDOW_OPEN = 1e-6
+WINDOW_END = 15e-6
+GAIN_PROBE = 0.3e-3
+
+# ngspice lines that void a sample
+TROUBLE = re.compile(r"error|fail|singular|too small|abort|transient op|not converge", re.IGNORECASE)
+
+START = time.monotonic()
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def progress(text):
+    print(f"trim: {time.monotonic() - START:5.1f} s: {text}", file=sys.stderr, flush=True)
+
+
+class Session:
+    """One ngspice process in pipe mode, so that every analysis sees the same mismatch draw."""
+
+    def __init__(self, deck, folder, vdd, log):
+        self.folder = Path(folder)
+        self.vdd = vdd
+        self.log = log
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", str(deck)],
+            cwd=folder,
+            stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            bufsize=1,
+        )
+        self.run("set num_threads=1\noption method=gear\nsave out inp vmid cmp\nset wr_singlescale")
+
+    def run(self, commands):
+        self.process.stdin.write(commands + "\necho @@done\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == "@@done":
+                break
+            lines.append(line.rstrip())
+        else:
+            raise BenchError("ngspice stopped: " + " | ".join(lines[-5:]))
+
+        # Refuse any failed analysis, including an operating point that fell back to a transient
+        trouble = [line for line in lines if TROUBLE.search(line) and "->" not in line]
+        if trouble:
+            raise BenchError("ngspice reported: " + " | ".join(trouble[:5]))
+        return lines
+
+    def value(self, commands, name):
+        lines = self.run(commands + f"\nprint {name}")
+        pattern = re.compile(rf"^{re.escape(name)}\s*=\s*(\S+)$")
+        for line in lines:
+            match = pattern.match(line.strip())
+            if match:
+                return float(match.group(1))
+        raise BenchError(f"no value of {name} in: " + " | ".join(lines[-5:]))
+
+    def columns(self, name, count):
+        path = self.folder / name
+        rows = []
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != count:
+                raise BenchError(f"{path}: expected {count} columns, got {line!r}")
+            rows.append([float(word) for word in words])
+        path.unlink()
+        if not rows:
+            raise BenchError(f"{path}: no data")
+        return rows
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        self.process.wait(timeout=60)
+
+
+def sample_at(rows, column, moment):
+    for before, after in zip(rows, rows[1:]):
+        if before[0] <= moment <= after[0]:
+            span = after[0] - before[0]
+            share = (moment - before[0]) / span if span > 0 else 0.0
+            return before[column] + share * (after[column] - before[column])
+    raise BenchError(f"time {moment} outside the transient")
+
+
+def follower_offsets(session, code):
+    """Follower offset V(OUT) - V(INP) with CAL low at VDD/2, 0.2 V and VDD - 0.2 V."""
+    vdd = session.vdd
+    spacing = vdd / 2 - 0.2
+    session.run(
+        f"alter vcal dc=0\nalter vcode dc={code}\n"
+        f"dc vcm 0.2 {vdd - 0.2 + spacing / 10:.6f} {spacing:.6f}\n"
+        "let follower_offset = v(out) - v(inp)\nwrdata follower.txt follower_offset"
+    )
+    rows = session.columns("follower.txt", 2)
+    modes = [row[0] for row in rows]
+    expected = [0.2, vdd / 2, vdd - 0.2]
+    if len(rows) != 3 or any(abs(mode - want) > 1e-6 for mode, want in zip(modes, expected)):
+        raise BenchError(f"follower sweep gave common modes {modes}, expected {expected}")
+    low, middle, high = (row[1] for row in rows)
+    return {"mid": middle, "low": low, "high": high}
+
+
+class CalibrationOffsets:
+    """V(OUT) - V(VMID) in the follow phase with CAL high, simulated once for each code."""
+
+    def __init__(self, session):
+        self.session = session
+        self.values = {}
+
+    def __getitem__(self, code):
+        if code not in self.values:
+            progress(f"calibration offset at code {code}")
+            vdd = self.session.vdd
+            self.values[code] = self.session.value(
+                f"alter vcal dc={vdd}\nalter vcm dc={vdd / 2}\nalter vcode dc={code}\nop\n"
+                "let calibration_offset = v(out) - v(vmid)",
+                "calibration_offset",
+            )
+        return self.values[code]
+
+    def measured(self):
+        return sorted(self.values)
+
+
+def window_gain(session, code):
+    """OUT - VMID at the end of the 14 us open-loop window over its value at the start."""
+    session.run(
+        f"alter vcal dc={session.vdd}\nalter vcode dc={code}\n"
+        f"tran 20n {WINDOW_END}\nwrdata window.txt v(out) v(vmid)"
+    )
+    rows = session.columns("window.txt", 3)
+    start = sample_at(rows, 1, WINDOW_OPEN) - sample_at(rows, 2, WINDOW_OPEN)
+    end = sample_at(rows, 1, WINDOW_END) - sample_at(rows, 2, WINDOW_END)
+    if abs(start) < 1e-6:
+        raise BenchError(f"window start {start} V too small to read a gain")
+    gain = end / start
+    if gain < 1:
+        raise BenchError(f"open-loop window gain {gain} below 1")
+    return gain
+
+
+def latch_decision(session, difference):
+    """True when one strobe with the OUT side this far above VMID sets CMP."""
+    vdd = session.vdd
+    level = session.value(
+        f"alter vlp dc={vdd / 2 + difference:.7f}\ntran {LATCH_STEP} {STROBE_STOP}\n"
+        f"meas tran cmp_level find v(cmp) at={STROBE_READ}",
+        "cmp_level",
+    )
+    return level > vdd / 2
+
+
+def latch_offset(session):
+    """Input difference at which the latch turns from low to high, by bisection."""
+    low, high = -LATCH_RANGE, LATCH_RANGE
+    while high - low > LATCH_RESOLUTION:
+        middle = (low + high) / 2
+        if latch_decision(session, middle):
+            high = middle
+        else:
+            low = middle
+    if low <= -LATCH_RANGE or high >= LATCH_RANGE:
+        raise BenchError(f"latch threshold outside +-{LATCH_RANGE * 1e3:g} mV")
+    return (low + high) / 2
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    progress(f"{os.environ['SIGNOFF_CORNER']} seed {os.environ['SIGNOFF_SEED']} in {folder}")
+
+    # Write the sample's deck
+    text = DECK.read_text()
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        text = text.replace(f"${key}", os.environ[key])
+    deck = folder / "trim.sp"
+    deck.write_text(text.replace("$ROOT", str(ROOT)))
+
+    with open(folder / "trim.log", "w") as log:
+        session = Session(deck, folder, vdd, log)
+        try:
+            # Follower offset before trim
+            progress("follower offset at code 32")
+            before = follower_offsets(session, MID_CODE)
+
+            # Latch offset
+            progress("latch offset")
+            latch = latch_offset(session)
+
+            # Search without resolution to find a small residual for the window
+            offsets = CalibrationOffsets(session)
+            search(lambda code: offsets[code] < 0.0)
+            probe = min(offsets.measured(), key=lambda code: abs(abs(offsets[code]) - GAIN_PROBE))
+
+            # Window gain
+            progress(f"open-loop window at code {probe}")
+            gain = window_gain(session, probe)
+            resolution = latch / gain
+
+            # Search on this sample's own decisions
+            code, tried = search(lambda code: offsets[code] < resolution)
+            progress(f"codes tried {tried}, final code {code}")
+
+            # Follower offset after trim
+            progress(f"follower offset at code {code}")
+            after = follower_offsets(session, code)
+        finally:
+            session.close()
+
+    first, second = tried[:2]
+    step = (offsets[first] - offsets[second]) / (first - second)
+    figures = {
+        "within": int(abs(after["mid"]) * 1e3 <= LIMIT_MV),
+        "code": code,
+        "step_mv": step * 1e3,
+        "latch_offset_mv": latch * 1e3,
+        "window_gain": gain,
+        "resolution_uv": resolution * 1e6,
+    }
+    for mode in ("mid", "low", "high"):
+        figures[f"before_{mode}_mv"] = before[mode] * 1e3
+    for mode in ("mid", "low", "high"):
+        figures[f"after_{mode}_mv"] = after[mode] * 1e3
+    for name, number in figures.items():
+        print(f"{name} = {number:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError, TypeError, KeyError, OSError, subprocess.SubprocessError) as problem:
+        print(f"trim: FAILED: {problem}", file=sys.stderr)
+        sys.exit(1)

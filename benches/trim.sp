@@ -1,0 +1,62 @@
+ESTRAB trim search on one mismatch sample
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/circuits/estrab_amp.spice
+
+* Supplies and references
+VDD vdd 0 {vdd}
+VHALF half 0 {vdd/2}
+VMS vmid_src 0 {vdd/2}
+RMID vmid_src vmid 1k
+IBIAS vdd ibias 10u
+VEN en 0 {vdd}
+
+* Follower input through the bench's source resistance
+VCM inp_src 0 {vdd/2}
+RINP inp_src inp 1k
+RINN out inn 1k
+
+* Load
+CL out half 20p
+RL out half 10k
+
+* Calibration mode and follower window
+* FOLLOW starts high, so every operating point is the follow phase, and falls at
+* 1 us in the transient, which leaves 14 us of open loop up to 15 us.
+VCAL cal 0 0
+VFOL follow 0 PWL(0 {vdd} 1u {vdd} 1.002u 0)
+
+* Trim code from one swept source
+* Each bit is read off the value of VCODE, so that a DC sweep steps all 64 codes
+* and keeps the previous code's solution as its starting point.
+VCODE code 0 32
+BT0 trim0 0 V = {vdd}*(floor(v(code)/1 + 0.25) - 2*floor(v(code)/2 + 0.125))
+BT1 trim1 0 V = {vdd}*(floor(v(code)/2 + 0.125) - 2*floor(v(code)/4 + 0.0625))
+BT2 trim2 0 V = {vdd}*(floor(v(code)/4 + 0.0625) - 2*floor(v(code)/8 + 0.03125))
+BT3 trim3 0 V = {vdd}*(floor(v(code)/8 + 0.03125) - 2*floor(v(code)/16 + 0.015625))
+BT4 trim4 0 V = {vdd}*(floor(v(code)/16 + 0.015625) - 2*floor(v(code)/32 + 0.0078125))
+BT5 trim5 0 V = {vdd}*(floor(v(code)/32 + 0.0078125) - 2*floor(v(code)/64 + 0.00390625))
+
+* Buffer with its calibration gates
+XSW vdd 0 inp inn out vmid cal follow inpi inni estrab_switch
+XAMP vdd 0 inpi inni out ibias en cal trim0 trim1 trim2 trim3 trim4 trim5 estrab_amp
+
+* Wire estimates of the analog top
+CINPI inpi 0 10f
+CINNI inni 0 10f
+COUT out 0 20f
+
+* Latch on bench sources
+* Its inputs draw no DC current, so it is read apart from OUT. Each transient
+* strobes it once at 120 ns, after its input filters have settled, and CMP
+* starts low.
+VLP lp 0 {vdd/2}
+VLN ln 0 {vdd/2}
+VST strobe 0 PULSE(0 {vdd} 120n 2n 2n 60n 20u)
+XLAT vdd 0 lp ln strobe cmp estrab_latch
+.ic v(cmp)=0
+
+.control
+set num_threads=1
+.endc
+.end
