@@ -1,214 +1,130 @@
 * ESTRAB trim DAC
 
+* Current unit
+* Two devices in series, 0.54/20 over 0.54/10, because the kit's models end at L = 20
+* and one device of 0.42/20 gives sigma(I)/I near 2% at ff, -40 C. A 0.42 um stack gave
+* 1.0% to 1.4%, and the wider unit has more area. Every unit is its own instance, so
+* that each draws its own mismatch.
+.subckt estrab_trim_unit VDD ITRIM D
+XA M ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+XB D ITRIM M VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+.ends estrab_trim_unit
+
 .subckt estrab_trim VDD VSS ITRIM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL TRIMP TRIMN
 
 * Take the reference from ITRIM
-* Twenty-six units in parallel set Iu to 1/26 of the 1.28 uA drawn from ITRIM (49 nA),
-* which gives 0.5 mV steps against the input stage's Gm at tt. A unit is 0.54/20 over
-* 0.54/10, because the kit's models end at L = 20 and one device of 0.42/20 gives
-* sigma(I)/I near 2% at ff, -40 C. A 0.42 um stack gave 1.0% to 1.4%, and the wider
-* unit has more area.
-XR0A MR0 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR0B ITRIM ITRIM MR0 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR1A MR1 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR1B ITRIM ITRIM MR1 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR2A MR2 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR2B ITRIM ITRIM MR2 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR3A MR3 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR3B ITRIM ITRIM MR3 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR4A MR4 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR4B ITRIM ITRIM MR4 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR5A MR5 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR5B ITRIM ITRIM MR5 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR6A MR6 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR6B ITRIM ITRIM MR6 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR7A MR7 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR7B ITRIM ITRIM MR7 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR8A MR8 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR8B ITRIM ITRIM MR8 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR9A MR9 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR9B ITRIM ITRIM MR9 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR10A MR10 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR10B ITRIM ITRIM MR10 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR11A MR11 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR11B ITRIM ITRIM MR11 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR12A MR12 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR12B ITRIM ITRIM MR12 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR13A MR13 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR13B ITRIM ITRIM MR13 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR14A MR14 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR14B ITRIM ITRIM MR14 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR15A MR15 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR15B ITRIM ITRIM MR15 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR16A MR16 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR16B ITRIM ITRIM MR16 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR17A MR17 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR17B ITRIM ITRIM MR17 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR18A MR18 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR18B ITRIM ITRIM MR18 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR19A MR19 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR19B ITRIM ITRIM MR19 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR20A MR20 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR20B ITRIM ITRIM MR20 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR21A MR21 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR21B ITRIM ITRIM MR21 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR22A MR22 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR22B ITRIM ITRIM MR22 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR23A MR23 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR23B ITRIM ITRIM MR23 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR24A MR24 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR24B ITRIM ITRIM MR24 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR25A MR25 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XR25B ITRIM ITRIM MR25 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+* Twenty-six diode-connected units in parallel set Iu to 1/26 of the 1.28 uA drawn from
+* ITRIM (49 nA), which gives 0.5 mV steps against the input stage's Gm at tt.
+XR0 VDD ITRIM ITRIM estrab_trim_unit
+XR1 VDD ITRIM ITRIM estrab_trim_unit
+XR2 VDD ITRIM ITRIM estrab_trim_unit
+XR3 VDD ITRIM ITRIM estrab_trim_unit
+XR4 VDD ITRIM ITRIM estrab_trim_unit
+XR5 VDD ITRIM ITRIM estrab_trim_unit
+XR6 VDD ITRIM ITRIM estrab_trim_unit
+XR7 VDD ITRIM ITRIM estrab_trim_unit
+XR8 VDD ITRIM ITRIM estrab_trim_unit
+XR9 VDD ITRIM ITRIM estrab_trim_unit
+XR10 VDD ITRIM ITRIM estrab_trim_unit
+XR11 VDD ITRIM ITRIM estrab_trim_unit
+XR12 VDD ITRIM ITRIM estrab_trim_unit
+XR13 VDD ITRIM ITRIM estrab_trim_unit
+XR14 VDD ITRIM ITRIM estrab_trim_unit
+XR15 VDD ITRIM ITRIM estrab_trim_unit
+XR16 VDD ITRIM ITRIM estrab_trim_unit
+XR17 VDD ITRIM ITRIM estrab_trim_unit
+XR18 VDD ITRIM ITRIM estrab_trim_unit
+XR19 VDD ITRIM ITRIM estrab_trim_unit
+XR20 VDD ITRIM ITRIM estrab_trim_unit
+XR21 VDD ITRIM ITRIM estrab_trim_unit
+XR22 VDD ITRIM ITRIM estrab_trim_unit
+XR23 VDD ITRIM ITRIM estrab_trim_unit
+XR24 VDD ITRIM ITRIM estrab_trim_unit
+XR25 VDD ITRIM ITRIM estrab_trim_unit
 
 * Add bias line wire estimate
 CWI ITRIM VDD 20f
 
 * Source bit 5 units
-XU5_0A MU5_0 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_0B S5 ITRIM MU5_0 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_1A MU5_1 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_1B S5 ITRIM MU5_1 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_2A MU5_2 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_2B S5 ITRIM MU5_2 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_3A MU5_3 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_3B S5 ITRIM MU5_3 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_4A MU5_4 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_4B S5 ITRIM MU5_4 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_5A MU5_5 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_5B S5 ITRIM MU5_5 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_6A MU5_6 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_6B S5 ITRIM MU5_6 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_7A MU5_7 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_7B S5 ITRIM MU5_7 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_8A MU5_8 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_8B S5 ITRIM MU5_8 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_9A MU5_9 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_9B S5 ITRIM MU5_9 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_10A MU5_10 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_10B S5 ITRIM MU5_10 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_11A MU5_11 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_11B S5 ITRIM MU5_11 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_12A MU5_12 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_12B S5 ITRIM MU5_12 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_13A MU5_13 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_13B S5 ITRIM MU5_13 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_14A MU5_14 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_14B S5 ITRIM MU5_14 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_15A MU5_15 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_15B S5 ITRIM MU5_15 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_16A MU5_16 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_16B S5 ITRIM MU5_16 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_17A MU5_17 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_17B S5 ITRIM MU5_17 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_18A MU5_18 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_18B S5 ITRIM MU5_18 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_19A MU5_19 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_19B S5 ITRIM MU5_19 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_20A MU5_20 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_20B S5 ITRIM MU5_20 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_21A MU5_21 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_21B S5 ITRIM MU5_21 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_22A MU5_22 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_22B S5 ITRIM MU5_22 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_23A MU5_23 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_23B S5 ITRIM MU5_23 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_24A MU5_24 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_24B S5 ITRIM MU5_24 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_25A MU5_25 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_25B S5 ITRIM MU5_25 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_26A MU5_26 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_26B S5 ITRIM MU5_26 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_27A MU5_27 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_27B S5 ITRIM MU5_27 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_28A MU5_28 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_28B S5 ITRIM MU5_28 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_29A MU5_29 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_29B S5 ITRIM MU5_29 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_30A MU5_30 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_30B S5 ITRIM MU5_30 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_31A MU5_31 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU5_31B S5 ITRIM MU5_31 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+XU5_0 VDD ITRIM S5 estrab_trim_unit
+XU5_1 VDD ITRIM S5 estrab_trim_unit
+XU5_2 VDD ITRIM S5 estrab_trim_unit
+XU5_3 VDD ITRIM S5 estrab_trim_unit
+XU5_4 VDD ITRIM S5 estrab_trim_unit
+XU5_5 VDD ITRIM S5 estrab_trim_unit
+XU5_6 VDD ITRIM S5 estrab_trim_unit
+XU5_7 VDD ITRIM S5 estrab_trim_unit
+XU5_8 VDD ITRIM S5 estrab_trim_unit
+XU5_9 VDD ITRIM S5 estrab_trim_unit
+XU5_10 VDD ITRIM S5 estrab_trim_unit
+XU5_11 VDD ITRIM S5 estrab_trim_unit
+XU5_12 VDD ITRIM S5 estrab_trim_unit
+XU5_13 VDD ITRIM S5 estrab_trim_unit
+XU5_14 VDD ITRIM S5 estrab_trim_unit
+XU5_15 VDD ITRIM S5 estrab_trim_unit
+XU5_16 VDD ITRIM S5 estrab_trim_unit
+XU5_17 VDD ITRIM S5 estrab_trim_unit
+XU5_18 VDD ITRIM S5 estrab_trim_unit
+XU5_19 VDD ITRIM S5 estrab_trim_unit
+XU5_20 VDD ITRIM S5 estrab_trim_unit
+XU5_21 VDD ITRIM S5 estrab_trim_unit
+XU5_22 VDD ITRIM S5 estrab_trim_unit
+XU5_23 VDD ITRIM S5 estrab_trim_unit
+XU5_24 VDD ITRIM S5 estrab_trim_unit
+XU5_25 VDD ITRIM S5 estrab_trim_unit
+XU5_26 VDD ITRIM S5 estrab_trim_unit
+XU5_27 VDD ITRIM S5 estrab_trim_unit
+XU5_28 VDD ITRIM S5 estrab_trim_unit
+XU5_29 VDD ITRIM S5 estrab_trim_unit
+XU5_30 VDD ITRIM S5 estrab_trim_unit
+XU5_31 VDD ITRIM S5 estrab_trim_unit
 
 * Source bit 4 units
-XU4_0A MU4_0 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_0B S4 ITRIM MU4_0 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_1A MU4_1 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_1B S4 ITRIM MU4_1 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_2A MU4_2 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_2B S4 ITRIM MU4_2 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_3A MU4_3 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_3B S4 ITRIM MU4_3 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_4A MU4_4 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_4B S4 ITRIM MU4_4 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_5A MU4_5 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_5B S4 ITRIM MU4_5 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_6A MU4_6 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_6B S4 ITRIM MU4_6 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_7A MU4_7 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_7B S4 ITRIM MU4_7 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_8A MU4_8 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_8B S4 ITRIM MU4_8 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_9A MU4_9 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_9B S4 ITRIM MU4_9 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_10A MU4_10 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_10B S4 ITRIM MU4_10 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_11A MU4_11 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_11B S4 ITRIM MU4_11 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_12A MU4_12 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_12B S4 ITRIM MU4_12 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_13A MU4_13 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_13B S4 ITRIM MU4_13 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_14A MU4_14 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_14B S4 ITRIM MU4_14 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_15A MU4_15 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU4_15B S4 ITRIM MU4_15 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+XU4_0 VDD ITRIM S4 estrab_trim_unit
+XU4_1 VDD ITRIM S4 estrab_trim_unit
+XU4_2 VDD ITRIM S4 estrab_trim_unit
+XU4_3 VDD ITRIM S4 estrab_trim_unit
+XU4_4 VDD ITRIM S4 estrab_trim_unit
+XU4_5 VDD ITRIM S4 estrab_trim_unit
+XU4_6 VDD ITRIM S4 estrab_trim_unit
+XU4_7 VDD ITRIM S4 estrab_trim_unit
+XU4_8 VDD ITRIM S4 estrab_trim_unit
+XU4_9 VDD ITRIM S4 estrab_trim_unit
+XU4_10 VDD ITRIM S4 estrab_trim_unit
+XU4_11 VDD ITRIM S4 estrab_trim_unit
+XU4_12 VDD ITRIM S4 estrab_trim_unit
+XU4_13 VDD ITRIM S4 estrab_trim_unit
+XU4_14 VDD ITRIM S4 estrab_trim_unit
+XU4_15 VDD ITRIM S4 estrab_trim_unit
 
 * Source bit 3 units
-XU3_0A MU3_0 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU3_0B S3 ITRIM MU3_0 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU3_1A MU3_1 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU3_1B S3 ITRIM MU3_1 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU3_2A MU3_2 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU3_2B S3 ITRIM MU3_2 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU3_3A MU3_3 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU3_3B S3 ITRIM MU3_3 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU3_4A MU3_4 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU3_4B S3 ITRIM MU3_4 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU3_5A MU3_5 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU3_5B S3 ITRIM MU3_5 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU3_6A MU3_6 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU3_6B S3 ITRIM MU3_6 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU3_7A MU3_7 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU3_7B S3 ITRIM MU3_7 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+XU3_0 VDD ITRIM S3 estrab_trim_unit
+XU3_1 VDD ITRIM S3 estrab_trim_unit
+XU3_2 VDD ITRIM S3 estrab_trim_unit
+XU3_3 VDD ITRIM S3 estrab_trim_unit
+XU3_4 VDD ITRIM S3 estrab_trim_unit
+XU3_5 VDD ITRIM S3 estrab_trim_unit
+XU3_6 VDD ITRIM S3 estrab_trim_unit
+XU3_7 VDD ITRIM S3 estrab_trim_unit
 
 * Source bit 2 units
-XU2_0A MU2_0 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU2_0B S2 ITRIM MU2_0 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU2_1A MU2_1 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU2_1B S2 ITRIM MU2_1 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU2_2A MU2_2 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU2_2B S2 ITRIM MU2_2 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU2_3A MU2_3 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU2_3B S2 ITRIM MU2_3 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+XU2_0 VDD ITRIM S2 estrab_trim_unit
+XU2_1 VDD ITRIM S2 estrab_trim_unit
+XU2_2 VDD ITRIM S2 estrab_trim_unit
+XU2_3 VDD ITRIM S2 estrab_trim_unit
 
 * Source bit 1 units
-XU1_0A MU1_0 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU1_0B S1 ITRIM MU1_0 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU1_1A MU1_1 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU1_1B S1 ITRIM MU1_1 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+XU1_0 VDD ITRIM S1 estrab_trim_unit
+XU1_1 VDD ITRIM S1 estrab_trim_unit
 
 * Source bit 0 units
-XU0_0A MU0_0 ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XU0_0B S0 ITRIM MU0_0 VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+XU0_0 VDD ITRIM S0 estrab_trim_unit
 
 * Source fixed midscale unit
-XUZA MUZ ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XUZB SZ ITRIM MUZ VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+XUZ VDD ITRIM SZ estrab_trim_unit
 
 * Source calibration half-step unit
-XUCA MUC ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.54 l=20 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-XUCB SC ITRIM MUC VDD sky130_fd_pr__pfet_01v8 w=0.54 l=10 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+XUC VDD ITRIM SC estrab_trim_unit
 
 * Add unit drain wire estimates
 CW0 S0 VSS 2f
