@@ -26,9 +26,8 @@ RL out half 10k
 VCAL cal 0 0
 VFOL follow 0 PWL(0 {vdd} 1u {vdd} 1.002u 0)
 
-* Trim code from one swept source
-* Each bit is read off the value of VCODE, so that a DC sweep steps all 64 codes
-* and keeps the previous code's solution as its starting point.
+* Trim code from one source
+* Each bit is read off the value of VCODE, so one alter sets a whole code.
 VCODE code 0 32
 BT0 trim0 0 V = {vdd}*(floor(v(code)/1 + 0.25) - 2*floor(v(code)/2 + 0.125))
 BT1 trim1 0 V = {vdd}*(floor(v(code)/2 + 0.125) - 2*floor(v(code)/4 + 0.0625))

@@ -75,12 +75,12 @@ def check(path):
         nodes = [w for w in words[1:] if "=" not in w]
         model = nodes[-1].lower()
         instances.append(model)
+        if any(key in params for key in ("m", "mult")) and value(params.get("m", params.get("mult"))) != 1:
+            problems.append(f"{path}: {words[0]} uses a multiplier, which shares one mismatch draw")
         if model in DEVICES:
             missing = [key for key in JUNCTION_KEYS if key not in params]
             if missing:
                 problems.append(f"{path}: {words[0]} lacks {', '.join(missing)}")
-            if any(key in params for key in ("m", "mult")) and value(params.get("m", params.get("mult"))) != 1:
-                problems.append(f"{path}: {words[0]} uses a multiplier, which shares one mismatch draw")
         elif model.startswith("sky130_") and model not in PASSIVES and not model.startswith("sky130_fd_sc_hd__"):
             problems.append(f"{path}: device outside the allowed set: {model}")
     if depth != 0:

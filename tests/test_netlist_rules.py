@@ -32,6 +32,7 @@ def test_good_netlist_passes():
         ("netlist_ideal_source.spice", "ideal element"),
         ("netlist_no_junction.spice", "lacks ad, as, pd, ps"),
         ("netlist_multiplier.spice", "multiplier"),
+        ("netlist_unit_multiplier.spice", "multiplier"),
         ("netlist_other_device.spice", "outside the allowed set"),
         ("netlist_large_plain_cap.spice", "above a wire estimate"),
         ("netlist_unbalanced.spice", "unbalanced"),
