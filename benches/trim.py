@@ -15,8 +15,8 @@ from model import MID_CODE, search  # noqa: E402
 
 DECK = ROOT / "benches" / "trim.sp"
 LIMIT_MV = 0.6
-LATCH_RANGE = 0.040
-LATCH_RESOLUTION = 2.5e-3
+LATCH_RANGE = 0.064
+LATCH_RESOLUTION = 2e-3
 LATCH_STEP = "1n"
 STROBE_READ = 175e-9
 STROBE_STOP = 200e-9
