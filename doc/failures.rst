@@ -77,3 +77,13 @@ gm flatness at ss_hot and ff_cold
 ---------------------------------
 
 The gm deviation over 0 V to VDD stays near 21% at ss_hot and ff_cold, against the 20% of gm_flat, while tt and ss_cold are near 15%. The largest deviation is the dip at the handover near the top rail, where the PMOS tail leaves saturation. Four attempts are recorded. The diode-stack Zener gave about 20% of slope across mid-rail (see above). The mirrored Zener at the first tail currents left the low rail at half the high rail's gm. With unequal tails and the mirrored Zener, sweeping the Zener width moves the two corners in opposite directions (tt and ss_hot want more Zener current, ff_cold wants less), and the best width gives about 21.5%. A fourth attempt swept the Zener PMOS width (442 um to 900 um), the Zener NMOS width (73 um to 216 um) and the return ratio (0.5 to 0.86), including sizes that match the Zener's current densities to the pairs' at the mid-rail split. Matched densities narrow the spread of the mid-rail gm between corners, but every point that brings ss_hot under 20% leaves ff_cold between 21.7% and 31%, and the reverse, so the sizes above were kept. The row stays in ``signoff/pending`` with its figure. The next step is to give the Zener NMOS the pair's drain voltage, because its diode connection leaves it with less drain-induced barrier lowering than the pair. Shown by ``signoff sim signoff/estrab.toml gm --corner ss_hot --at vdd=1.71,1.98`` and the same at ff_cold on 2026-12-20.
+
+Latch decisions on a strobed ramp
+---------------------------------
+
+The first trim bench read the latch offset from one transient that ramped the OUT-side input by 1 mV for every 200 ns strobe. With the default trapezoidal integration and a 2 ns step, the latch set CMP high at -30 mV and low at +40 mV on the same sample, because the regeneration inside the 2 ns STROBE edge was integrated too coarsely. A run at 0.1 ns gave consistent decisions. The bench now uses Gear integration, a 1 ns step and one strobe from reset for each decision, and finds the threshold by bisection. Shown by a development run of the trim bench script with the sign-off header of ss_cold sample 1 on 2026-12-20.
+
+Operating points in the kit's compatibility mode
+------------------------------------------------
+
+Under the compatibility mode that ``signoff`` sets for its ngspice runs (``ngbehavior=hsa``), every point of a DC sweep of the buffer falls back to dynamic gmin stepping, even for a 1 mV step of VMID, so a sweep of all 64 codes took 70 s of one sample's 90 s. Without that mode the same sweep converges from the previous point in about 80 ms a point. Raising itl2 to 500, rshunt, a larger gmin and KLU did not help. The trim bench therefore simulates only the codes that the search tries, which keeps a sample near 19 s. Shown by ``signoff sim signoff/estrab.toml trim --corner ss_cold -j 3 --samples 3`` on 2026-12-20.

@@ -30,8 +30,8 @@ Every figure below comes from `signoff run signoff/estrab.toml` on 2026-12-20, a
 | Residual offset after calibration, nominal device (cal_residual) | at most 0.6 mV | 0.11 mV | ss_hot | met |
 | Clock cycles from enable to done (cal_cycles) | at most 100 | 97.5 | every corner | met |
 | Residual offset on three seeded mismatch samples (cal_mismatch, project row) | at most 0.6 mV | 0.18 mV | tt, sample 3 | met |
-| Residual offset yield over 40 samples (residual_yield) | 38 of 40 | not built | ss_cold | pending |
-| Offset before and after trim at three common modes (six reports) | reported | not built | tt | pending |
+| Residual offset yield over 40 samples (residual_yield) | 38 of 40 | 40 of 40, largest residual 0.19 mV | ss_cold | met |
+| Offset before and after trim at VDD/2, 0.2 V and VDD - 0.2 V (six reports, stretch) | reported | sigma before 2.07, 2.38, 2.46 mV; after 0.155, 1.22, 1.58 mV | tt, 40 samples | reported |
 | Input-stage gm deviation, 1.71 V and 1.98 V (gm_flat) | at most 20% | 21.5% | ff_cold, 1.71 V | pending |
 | Least input-stage gm at 1.62 V against mid-rail at 1.8 V (gm_low_supply) | at least 60% | 76.4% | ff_cold | met |
 | Open-loop DC gain (dc_gain) | at least 70 dB | 71.7 dB | ss_hot | met |
@@ -50,7 +50,9 @@ Every figure below comes from `signoff run signoff/estrab.toml` on 2026-12-20, a
 | Search logic bench and reset test (logic_bench, logic_reset) | 0 failures | not built as sign-off benches | tt | pending |
 | OpenROAD flow on the search logic (flow_violations, flow_slack_slow, flow_slack_fast) | 0, no negative slack | not built | tt | pending |
 
-The search logic's own testbench (`tests/rtl_check.sh`, run by `make test`) passes its 1415 checks in Icarus, including an aborted and a repeated enable, and the RTL lints clean in Verilator and synthesises in Yosys. The trim step, read from the follower offset at codes 0, 32 and 63, is 0.50 mV at tt, 0.37 mV at ss_cold, 0.61 mV at ss_hot and 0.33 mV at ff_cold. These four figures come from a development follower deck run with `signoff sim` on 2026-12-20, which is not kept in the repository; the trim bench will measure them in sign-off.
+The search logic's own testbench (`tests/rtl_check.sh`, run by `make test`) passes its 1415 checks in Icarus, including an aborted and a repeated enable, and the RTL lints clean in Verilator and synthesises in Yosys. The trim step, read from the follower offset at codes 0, 32 and 63, is 0.50 mV at tt, 0.37 mV at ss_cold, 0.61 mV at ss_hot and 0.33 mV at ff_cold. These four figures come from a development follower deck run with `signoff sim` on 2026-12-20, which is not kept in the repository. The trim bench prints each sample's own step between its first two trial codes (step_mv), which ranges from 0.35 mV to 0.40 mV over the 40 samples at ss_cold.
+
+The residual_yield row and the six offset reports come from the trim bench, which runs the model's search on each mismatch sample's transistor-level decisions (`signoff sim signoff/estrab.toml trim --corner ss_cold -j 3 --samples 40`, and the same at tt, on 2026-12-20), not from a whole `signoff run`.
 
 ## Running it
 
@@ -76,7 +78,8 @@ Other targets: `make sim BENCH=loop CORNER=ss_hot` runs one bench at one corner,
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and the levels above (estrab_amp.spice, estrab.spice) |
 | rtl/ | the calibration search (estrab_cal.sv) and its self-checking testbench |
-| benches/ | ngspice decks, one per bench of the sign-off configuration |
+| model/ | the Python model of offset and trim, so far its successive-approximation search |
+| benches/ | ngspice decks, one per bench of the sign-off configuration, and the trim bench's script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the project's own tests, with cases in tests/cases and planted faults in tests/faults |
 | doc/ | design review and failure log |
