@@ -17,7 +17,8 @@ XC1 GP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC2 GN VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Input pair
-* lvt because VMID is only 0.81 V at 1.62 V, and 2.5 um2 each for about 5 mV of offset sigma
+* lvt because VMID is only 0.81 V at 1.62 V. The latch offset sigma is about 10 mV at tt
+* (trim bench, 40 samples), which the open-loop window divides by several hundred.
 XM1 XP GP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM2 XN GN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

@@ -97,3 +97,13 @@ Output-stage trials that were reverted
 --------------------------------------
 
 Four changes made on the way failed and were undone. A floating PMOS pair of 100 um instead of 300 um, meant to cut the gate-node capacitance, gained 0.3 deg at ss_cold but weakened the PMOS translinear loop, so the output PMOS fell to 141 uA and 0.30 V of VSG at ff_hot and 0.2 V common mode and the gain dropped to 62.3 dB. An output PMOS of 200 um gave 67.2 dB at ff_hot and 55.3 deg at ss_cold, because the cold output current fell to 101 uA. A PMOS class-AB reference of 1.0 uA instead of 1.5 uA lowered the output current at ff_hot to 183 uA but also the gain there to 70.0 dB. An NMOS reference of 4.25 uA put 238 uA in the output devices at ff_cold and ff_hot, against 234 uA, and held the margin at ss_cold near 56 deg, because the crossover rose with the output stage's gm. Nulling resistors of 40 squares cut the margin at ff_cold, 1.98 V to 38.3 deg. Shown by the loop and iq benches with ``signoff sim`` at ss_cold, ff_cold and ff_hot on 2026-12-20.
+
+Latch decisions on a strobed ramp
+---------------------------------
+
+The first trim bench read the latch offset from one transient that ramped the OUT-side input by 1 mV for every 200 ns strobe. With the default trapezoidal integration and a 2 ns step, the latch set CMP high at -30 mV and low at +40 mV on the same sample, because the regeneration inside the 2 ns STROBE edge was integrated too coarsely. A run at 0.1 ns gave consistent decisions. The bench now uses Gear integration, a 1 ns step and one strobe from reset for each decision, and finds the threshold by bisection. Shown by a development run of the trim bench script with the sign-off header of ss_cold sample 1 on 2026-12-20.
+
+Operating points in the kit's compatibility mode
+------------------------------------------------
+
+Under the compatibility mode that ``signoff`` sets for its ngspice runs (``ngbehavior=hsa``), every point of a DC sweep of the buffer falls back to dynamic gmin stepping, even for a 1 mV step of VMID, so a sweep of all 64 codes took 70 s of one sample's 90 s. Without that mode the same sweep converges from the previous point in about 80 ms a point. Raising itl2 to 500, rshunt, a larger gmin and KLU did not help. The trim bench therefore simulates only the codes that the search tries, which keeps a sample near 19 s. Shown by ``signoff sim signoff/estrab.toml trim --corner ss_cold -j 3 --samples 3`` on 2026-12-20.
