@@ -4,10 +4,11 @@ CONFIG := signoff/estrab.toml
 CORNER ?= tt
 BENCH ?= cal
 JOBS ?= 4
+SAMPLES ?= 40
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl cal sim signoff test crossings clean
+.PHONY: all rtl cal sim trim signoff test crossings clean
 
 all: rtl
 
@@ -25,6 +26,10 @@ cal: rtl
 # any bench at one corner
 sim: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# trim bench over mismatch samples at one corner
+trim:
+	signoff sim $(CONFIG) trim --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS)
 
 # whole sign-off run
 signoff: rtl
