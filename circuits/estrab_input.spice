@@ -2,8 +2,8 @@
 
 .subckt estrab_input VDD VSS INP INN NB PB FPL FPR FNL FNR
 
-* NMOS tail, 14.5 uA
-XMTN SN NB VSS VSS sky130_fd_pr__nfet_01v8 w=29 l=2 ad=8.41 as=8.41 pd=58.58 ps=58.58
+* NMOS tail, 14.5 uA for the pair and 3.4 uA for the Zener NMOS
+XMTN SN NB VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * PMOS tail, 26 uA
 * The PMOS pair's gm/ID in weak inversion is 0.6 of the NMOS pair's, so its tail is 1.8 times larger.
@@ -17,26 +17,44 @@ XMN2 FPL INN SN VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.5
 XMP1 FNR INP SP SP sky130_fd_pr__pfet_01v8 w=270 l=0.15 ad=78.3 as=78.3 pd=540.58 ps=540.58
 XMP2 FNL INN SP SP sky130_fd_pr__pfet_01v8 w=270 l=0.15 ad=78.3 as=78.3 pd=540.58 ps=540.58
 
-* electronic Zener between the tails
-* The Zener PMOS drains into a mirror near 0.35 V, where the pair's own drains sit, so that
-* drain-induced barrier lowering of the 0.15 um devices acts alike on both as the common mode moves.
-* Its current is mirrored back into the NMOS tail through the Zener NMOS.
-* Widths and the 0.68 return ratio were set on the gm bench so that mid-rail gm lies between the
-* rail values at every corner.
-XMZP ZD ZG SP SP sky130_fd_pr__pfet_01v8 w=690 l=0.15 ad=200.1 as=200.1 pd=1380.58 ps=1380.58
-XMZN ZG ZG SN VSS sky130_fd_pr__nfet_01v8_lvt w=216 l=0.5 ad=62.64 as=62.64 pd=432.58 ps=432.58
+* electronic Zener, gates on ZG
+* ZG stands for the common mode at which both pairs share their tails. The Zener NMOS is a copy of
+* one pair device fed 3.4 uA (0.47 of half the NMOS tail), so ZG sits one pair VGS above SN at the
+* mid-rail split. The Zener PMOS is 615/270 of a pair device and takes 0.53 of the PMOS tail there,
+* so at that split every Zener device runs at its pair's current density and the split is a ratio
+* of widths at every corner and bias current.
+XMZN ZG ZG SN VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMZC ZG PB VDD VDD sky130_fd_pr__pfet_01v8 w=13.6 l=2 ad=3.944 as=3.944 pd=27.78 ps=27.78
+XMZP ZD ZG SP SP sky130_fd_pr__pfet_01v8 w=615 l=0.15 ad=178.35 as=178.35 pd=1230.58 ps=1230.58
 
-* Zener return mirrors
-XMZ1 ZD ZD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMZ2 ZX ZD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMZ3 ZX ZX VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMZ4 ZG ZX VDD VDD sky130_fd_pr__pfet_01v8 w=6.8 l=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
+* Zener PMOS drain held at the folding level
+* Drain-induced barrier lowering at L = 0.15 um changes the PMOS current by a factor of 3.5 for
+* 0.15 V of drain voltage at ff, -40 C, so the amplifier below holds ZD at the mean of FNL and FNR,
+* where the pair's own drains sit.
+XMQ1 ZM FNL ZS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMQ2 ZM FNR ZS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR ZQ ZD ZS VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XME ZS PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XML1 ZQ ZQ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML2 ZM ZQ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Miller capacitor of that amplifier, about 0.5 pF
+* Without it the loop rings near 2 MHz at tt and ss_cold. The PMOS runs in accumulation
+* (gate 0.35 V above its well), in its own n-well on ZD.
+XMCC ZD ZM ZD ZD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Zener current return into the NMOS tail, 5/9 to match the tail ratio
+XMZ1 ZD ZM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMZ2 ZX ZM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMZ3 ZX ZX VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMZ4 SN ZX VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * wire estimates
 CW1 SN VSS 10f
 CW2 SP VSS 10f
 CW3 ZG VSS 5f
 CW4 ZD VSS 5f
-CW5 ZX VSS 5f
+CW5 ZM VSS 5f
+CW6 ZX VSS 5f
 
 .ends estrab_input
