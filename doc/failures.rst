@@ -107,3 +107,8 @@ Operating points in the kit's compatibility mode
 ------------------------------------------------
 
 Under the compatibility mode that ``signoff`` sets for its ngspice runs (``ngbehavior=hsa``), every point of a DC sweep of the buffer falls back to dynamic gmin stepping, even for a 1 mV step of VMID, so a sweep of all 64 codes took 70 s of one sample's 90 s. Without that mode the same sweep converges from the previous point in about 80 ms a point. Raising itl2 to 500, rshunt, a larger gmin and KLU did not help. The trim bench therefore simulates only the codes that the search tries, which keeps a sample near 19 s. Shown by ``signoff sim signoff/estrab.toml trim --corner ss_cold -j 3 --samples 3`` on 2026-12-20.
+
+Zener drain-hold loop near the rails
+------------------------------------
+
+The amplifier that holds the Zener PMOS drain at the folding level broke into a limit cycle of 0.4 V to 0.5 V peak to peak on ZD (0.7 MHz to 3.2 MHz) when the input sat within about 0.3 V of either rail, at every corner. There the Zener current falls under 3 uA, the gm of its sink XMZ1 falls about tenfold, and the Miller capacitor no longer splits the poles. With the Zener off, ZD also floated to -0.13 V at ss_cold. A PMOS from PB now puts a standing 6 uA into ZD and an equal copy into ZX, so that the returned current is unchanged. The ripple on ZD 5 us after a 20 mV follower step fell from 535 mV (ss_cold, 0.2 V input) to below what the bench resolves at every corner, and gm_flat stays at 15.6% or less on the gm bench. Shown by ``signoff sim signoff/estrab.toml zener --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5`` and the same with ``gm loop iq`` on 2026-12-20.
