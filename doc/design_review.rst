@@ -103,8 +103,8 @@ The first whole circuit was then run at the crossings of process, supply, temper
      - loop bench at every corner and both supply ends (unity_gain_bandwidth)
    * - The gm deviation was 21.5% at ff, -40 C, 1.71 V and 21.4% at ss, 85 C, because the mid-rail split moved between corners and each handover dipped where a tail left saturation.
      - blocks gm_flat
-     - See the input stage's Zener in the schematic and the gm flatness notes in the failure log.
-     - gm bench at every corner; gm row of the drawn input stage
+     - The Zener devices are copies of the pair devices at the pairs' current density at the mid-rail split, so the split is a ratio of widths. An amplifier holds the Zener PMOS drain at the folding level, where the pair's drains sit, because barrier lowering at 0.15 um would otherwise move the split with common mode.
+     - gm bench at every corner (gm_flat, gm_low_supply); gm row of the drawn input stage
    * - The noise bench drove the amplifier core directly, so the normal-mode transmission gates were missing from the figure.
      - minor (stretch row)
      - The noise bench runs the whole buffer in normal mode as a follower at its pins.
@@ -117,3 +117,29 @@ The first whole circuit was then run at the crossings of process, supply, temper
      - minor
      - The swing bench names both headroom figures in its as_printed list.
      - swing bench (swing_high, swing_low)
+
+Review of the matched Zener
+---------------------------
+
+The new Zener is a change of architecture, so it was reviewed again against the specification and the plan alone, with device-level benches of the kit's models that stay outside the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 30 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Within about 0.2 V to 0.35 V of either rail the Zener current falls under 3 uA, the gm of its sink falls about tenfold, and the drain-hold loop has negative phase margin at every corner (-74 deg at ss_cold, 0.2 V). It settles into a limit cycle of about 0.5 V on ZD, which modulates the input Gm by 4% to 5%.
+     - blocks the stability of every feedback loop
+     - A standing 6 uA from PB into ZD, and an equal copy into ZX so that the returned current is unchanged. The review bench then gave at least 42 deg at ff_hot, 0 V, and 53 deg to 75 deg at most other points.
+     - zener bench (project row zener_hold_ripple) at every corner, 0.1 V to 0.3 V from either rail
+   * - The accumulation-mode PMOS capacitor of the hold loop gives 0.3 pF to 0.45 pF at mid-rail and down to 0.12 pF during the oscillation, not the 0.5 pF it was sized for.
+     - minor
+     - Kept, because the standing current restores the loop's gm and the zener bench shows no sustained ringing with the capacitor as it is.
+     - zener bench
+   * - With the Zener off, nothing holds ZD, and it floated to -0.13 V at ss_cold, which would forward-bias junctions to the substrate on silicon.
+     - minor
+     - The standing current holds ZD at 0.2 V to 0.3 V at every corner.
+     - zener bench (ZD levels printed in its log)
