@@ -77,3 +77,20 @@ gm flatness at ss_hot and ff_cold
 ---------------------------------
 
 The gm deviation over 0 V to VDD stays near 21% at ss_hot and ff_cold, against the 20% of gm_flat, while tt and ss_cold are near 15%. The largest deviation is the dip at the handover near the top rail, where the PMOS tail leaves saturation. Four attempts are recorded. The diode-stack Zener gave about 20% of slope across mid-rail (see above). The mirrored Zener at the first tail currents left the low rail at half the high rail's gm. With unequal tails and the mirrored Zener, sweeping the Zener width moves the two corners in opposite directions (tt and ss_hot want more Zener current, ff_cold wants less), and the best width gives about 21.5%. A fourth attempt swept the Zener PMOS width (442 um to 900 um), the Zener NMOS width (73 um to 216 um) and the return ratio (0.5 to 0.86), including sizes that match the Zener's current densities to the pairs' at the mid-rail split. Matched densities narrow the spread of the mid-rail gm between corners, but every point that brings ss_hot under 20% leaves ff_cold between 21.7% and 31%, and the reverse, so the sizes above were kept. The row stays in ``signoff/pending`` with its figure. The next step is to give the Zener NMOS the pair's drain voltage, because its diode connection leaves it with less drain-induced barrier lowering than the pair. Shown by ``signoff sim signoff/estrab.toml gm --corner ss_hot --at vdd=1.71,1.98`` and the same at ff_cold on 2026-12-20.
+
+Zener split set by drain voltage
+--------------------------------
+
+The four attempts above left the mid-rail split at a different place in each corner. With the common mode swept at 1.71 V, the NMOS pair carried 0.50 of its tail and the PMOS pair 0.59 at mid-rail at ff, -40 C, but 0.33 and 0.46 at ss, 85 C. The cause is the Zener PMOS drain. It sat on the return mirror's diode at 0.56 V, while the pair's drains sit on the folding nodes at 0.21 V (ff, -40 C) to 0.30 V (ss, 85 C). At L = 0.15 um a PMOS carries 3.5 times the current for 0.15 V more drain voltage at ff, -40 C, and 1.3 times at ss, 85 C, so the Zener's share of the PMOS tail followed the corner. The Zener NMOS was diode-connected at a different current density from the pair, which added its own drift.
+
+The Zener was redrawn so that the split is a ratio of widths. The Zener NMOS is a copy of one pair device, fed a fixed 3.4 uA from PB, which is its pair's current density at the split. The Zener PMOS has the pair's length and density at the split, and a small amplifier holds its drain at the mean of FNL and FNR. Its current returns into the NMOS tail through mirrors of 5 to 9 units, the ratio of the two tails. With one Zener device at a fixed current, the Zener voltage moves with only one logarithm, which makes both handovers shallower than a Zener of two diodes would. The gm deviation is now 15.8% at tt, 10.8% at ss_cold, 12.5% at ss_hot, 12.6% at ff_cold and 15.7% at ff_hot, at the worse of 1.71 V and 1.98 V. With IBIAS at 7 uA and 13 uA the worst is 18.2% (tt, 7 uA). Shown by ``signoff sim signoff/estrab.toml gm --corner CORNER --at vdd=1.62,1.71,1.98`` at every corner on 2026-12-20, and by a development copy of the gm bench with IBIAS changed.
+
+Zener drain amplifier ringing
+-----------------------------
+
+The first version of the amplifier that holds the Zener PMOS drain rang near 2 MHz for microseconds after a 0.1 V common-mode step at tt and ss_cold, because its output and the Zener drain are both high-impedance nodes. A 0.5 pF Miller capacitor (a PMOS in accumulation) between them settles it within 0.3 us at every corner. The follower step bench gives 27.0% overshoot at ss_cold, 1.62 V, against 26.0% before the change. Shown by a development transient of the input stage on its folding stage and by ``signoff sim signoff/estrab.toml step --corner ss_cold --at vdd=1.62`` on 2026-12-20.
+
+Reference amplifier in the gm bench
+-----------------------------------
+
+The gm bench now holds GP, GN and the mirror branch at the levels of an estrab_amp follower at VDD/2 in the same deck. Swept by ``dc``, every point went through gmin stepping and one corner took over six minutes. The bench now takes the reference levels from an operating point and sweeps the common mode with a 200 us transient ramp, which gives the same figures within 0.1% in 30 s. Shown by ``signoff sim signoff/estrab.toml gm --corner tt --at vdd=1.71`` on 2026-12-20.
