@@ -43,6 +43,13 @@ XML2 ZM ZQ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 * (gate 0.35 V above its well), in its own n-well on ZD.
 XMCC ZD ZM ZD ZD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* standing current in the drain-hold sink, 6 uA into ZD and the same into ZX
+* Near either rail the Zener current falls under 3 uA, and with it the gm of XMZ1, and the
+* hold loop broke into a limit cycle. The copy into ZX leaves the returned current unchanged,
+* and the floor also keeps ZD from floating below VSS while the Zener is off.
+XMF1 ZD PB VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMF2 ZX PB VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
 * Zener current return into the NMOS tail, 5/9 to match the tail ratio
 XMZ1 ZD ZM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMZ2 ZX ZM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
