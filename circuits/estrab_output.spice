@@ -35,12 +35,13 @@ XMOP OUT GP VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=0.15 ad=87 as=87 pd=600.58 p
 XMON OUT GN VSS VSS sky130_fd_pr__nfet_01v8 w=250 l=0.25 ad=72.5 as=72.5 pd=500.58 ps=500.58
 
 * Miller compensation, 1.35 pF a side
-* The nulling resistors (about 10 kohm) place a left-half-plane zero near 13 MHz. Do not lengthen
-* them: at ss_cold and ff_cold the pole of the resistor and the gate capacitance then enters the crossover.
+* The nulling resistors (about 8 kohm) place a left-half-plane zero near 15 MHz. Do not lengthen
+* them: with fast transistors and slow passives at -40 C the zero falls under the crossover, the
+* loop gain flattens, and at 30 squares the margin fell to 34 deg at 1.98 V.
 XCP CP OUT sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-XRP CP GP VSS sky130_fd_pr__res_high_po w=1 l=30
+XRP CP GP VSS sky130_fd_pr__res_high_po w=1 l=24
 XCN CN OUT sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-XRN CN GN VSS sky130_fd_pr__res_high_po w=1 l=30
+XRN CN GN VSS sky130_fd_pr__res_high_po w=1 l=24
 
 * output off while EN is low
 XMD1 GP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

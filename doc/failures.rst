@@ -129,3 +129,8 @@ Reference amplifier in the gm bench
 -----------------------------------
 
 The gm bench now holds GP, GN and the mirror branch at the levels of an estrab_amp follower at VDD/2 in the same deck. Swept by ``dc``, every point went through gmin stepping and one corner took over six minutes. The bench now takes the reference levels from an operating point and sweeps the common mode with a 200 us transient ramp, which gives the same figures within 0.1% in 30 s. Shown by ``signoff sim signoff/estrab.toml gm --corner tt --at vdd=1.71`` on 2026-12-20.
+
+Phase margin with fast transistors and slow passives
+----------------------------------------------------
+
+The crossing runs found 33.8 deg of phase margin at ff, -40 C, 1.98 V with slow passives and the input at 0.2 V, against 55 deg, where the five sign-off corners gave at least 58.6 deg. The 30-square nulling resistors, at their high corner, put the left-half-plane zero near 10 MHz, under the crossover of the fast and cold amplifier, so the loop gain flattened and crossed unity again at 49 MHz. The resistors are now 24 squares. The margin there is 85.3 deg at 1.62 V and 87.5 deg at 1.98 V, the least over the five corners is 58.4 deg (ss_cold, 1.62 V) and the least bandwidth 6.09 MHz (ff_hot, 1.62 V). Shown by ``make crossings`` and by ``signoff sim crossings/estrab_crossings.toml loop --corner ff_cold_slow_passives,ss_cold,ff_hot,ss_hot -j 5`` on 2026-12-21.
