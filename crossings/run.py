@@ -67,23 +67,41 @@ def table_status(table_path, titles):
     return status
 
 
-def run_one(bench, corner, vdd, out_root):
-    """Run one bench at one crossing and return its rows."""
+def table_worst(table_path, titles):
+    """Read the worst figure and its place for every row from the run's table."""
+    worst = {}
+    for line in table_path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8 or cells[0] not in titles:
+            raise ValueError(f"{table_path}: cannot read table line {line!r}")
+        worst[titles[cells[0]]] = f"{cells[2]} {cells[3]} at {cells[4]}"
+    return worst
+
+
+def run_one(bench, corner, vdd, out_root, simulate=True):
+    """Run one bench at one crossing, or read its last run, and return its rows."""
     label = corner if vdd is None else f"{corner} at {vdd} V"
     folder = out_root / f"{bench}-{corner}" if vdd is None else out_root / f"{bench}-{corner}-{vdd}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1",
                "--out", str(folder.relative_to(ROOT))]
     if vdd is not None:
         command += ["--at", f"vdd={vdd}"]
-    print(f"running {bench} at {label}", flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (out_root / f"{folder.name}.log").write_text(result.stdout + result.stderr)
     values = folder / "spec" / "values.csv"
     table = folder / "spec" / "table.md"
-    if not values.exists() or not table.exists():
-        print(f"  {bench} at {label}: FAILED to run (exit {result.returncode})", flush=True)
-        return bench, label, command, None
-    status = table_status(table, spec_titles())
+    exit_file = out_root / f"{folder.name}.exit"
+    if simulate:
+        print(f"running {bench} at {label}", flush=True)
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        (out_root / f"{folder.name}.log").write_text(result.stdout + result.stderr)
+        exit_file.write_text(f"{result.returncode}\n")
+    if not values.exists() or not table.exists() or not exit_file.exists():
+        print(f"  {bench} at {label}: FAILED to run", flush=True)
+        return bench, label, command, None, None
+    returncode = int(exit_file.read_text())
+    made = datetime.date.fromtimestamp(values.stat().st_mtime).isoformat()
+    titles = spec_titles()
+    status = table_status(table, titles)
+    worst = table_worst(table, titles)
     rows = []
     with values.open() as handle:
         for record in csv.DictReader(handle):
@@ -91,11 +109,11 @@ def run_one(bench, corner, vdd, out_root):
                          status.get(record["row"], "not judged"), record["netlist"]))
 
     # A missed row exits 1 too; any other non-zero exit is a failed run
-    if result.returncode != 0 and not any(row[4].startswith("missed") for row in rows):
-        print(f"  {bench} at {label}: FAILED to run (exit {result.returncode})", flush=True)
-        return bench, label, command, None
-    print(f"  {bench} at {label}: {len(rows)} figures", flush=True)
-    return bench, label, command, rows
+    if returncode != 0 and not any(row[4].startswith("missed") for row in rows):
+        print(f"  {bench} at {label}: FAILED to run (exit {returncode})", flush=True)
+        return bench, label, command, None, None
+    print(f"  {bench} at {label}: {len(rows)} figures from {made}", flush=True)
+    return bench, label, command, rows, (made, worst)
 
 
 def write_report(results, date):
@@ -107,19 +125,19 @@ def write_report(results, date):
         "",
         "These runs hold each block's shortest bench at the crossings of process, supply,",
         "temperature and passives that the five sign-off corners leave out. They are made",
-        f"outside CI with ``make crossings`` and were last made on {date}. Each figure comes",
+        f"outside CI with ``make crossings``, and this page was written on {date}. Each figure comes",
         "from the schematic netlists, or from the extracted layout where the sign-off",
         "configuration names one, as the netlist column says. The status is the one that",
         "``signoff sim`` printed for the row, judged against the specification's limit.",
         "",
     ]
-    failed = [f"{bench} at {label}" for bench, label, _, rows in results if rows is None]
-    missed = [
-        f"{row} ({where}, {value} {unit})"
-        for _, _, _, rows in results if rows
-        for row, where, value, unit, state, _ in rows if state.startswith("missed")
+    failed = [f"{bench} at {label}" for bench, label, _, rows, _ in results if rows is None]
+    missed = sorted({
+        f"{row}, worst {extra[1][row]}"
+        for _, _, _, rows, extra in results if rows
+        for row, _, _, _, state, _ in rows if state.startswith("missed")
         and "stretch" not in state
-    ]
+    })
     lines += ["Summary", "-------", ""]
     lines.append(f"{len(results)} runs, {len(failed)} failed to run, {len(missed)} rows missed.")
     lines.append("")
@@ -132,10 +150,11 @@ def write_report(results, date):
     for bench, block in BENCHES.items():
         title = f"{bench} bench ({block})"
         lines += [title, "-" * len(title), ""]
-        for result_bench, label, command, rows in results:
+        for result_bench, label, command, rows, extra in results:
             if result_bench != bench:
                 continue
-            lines.append(f"``{' '.join(command)}``")
+            made = f", run on {extra[0]}" if extra else ""
+            lines.append(f"``{' '.join(command)}``{made}")
             lines.append("")
             if rows is None:
                 lines += ["  The run failed, so it has no figures.", ""]
@@ -165,26 +184,30 @@ def write_report(results, date):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", "--jobs", type=int, default=4, help="runs at once, one core each")
-    parser.add_argument("--bench", action="append", help="run only these benches")
+    parser.add_argument("--bench", action="append",
+                        help="simulate only these benches and read the others' last runs")
     args = parser.parse_args()
 
     out_root = ROOT / "build" / "crossings"
     out_root.mkdir(parents=True, exist_ok=True)
     benches = args.bench or list(BENCHES)
+    unknown = [bench for bench in benches if bench not in BENCHES]
+    if unknown:
+        parser.error(f"no crossing runs for {', '.join(unknown)}")
     jobs = []
-    for bench in benches:
+    for bench in BENCHES:
         for corner, vdd in CROSSINGS:
             if vdd is not None and bench in SWEPT_BENCHES:
                 continue
             jobs.append((bench, corner, vdd))
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda job: run_one(*job, out_root), jobs))
+        results = list(pool.map(lambda job: run_one(*job, out_root, job[0] in benches), jobs))
 
     write_report(results, datetime.date.today().isoformat())
     print(f"wrote {REPORT.relative_to(ROOT)}")
     failed = sum(1 for result in results if result[3] is None)
-    print(f"{len(results) - failed} runs made, {failed} failed to run")
+    print(f"{len(results) - failed} runs with figures, {failed} failed to run")
     return 1 if failed else 0
 
 

@@ -95,7 +95,7 @@ The first whole circuit was then run at the crossings of process, supply, temper
      - loop bench at every corner and both supply ends (dc_gain)
    * - At ss, -40 C, 1.62 V with fast passives the phase margin was 45.4 deg and the rail-to-rail follower step overshot by 26%, because the output stage was starved while the smaller MIM capacitance raised the crossover.
      - blocks phase_margin, step_overshoot
-     - More NMOS class-AB reference current (3.5 uA), a narrower output NMOS for less gate capacitance, nulling resistors of about 10 kohm and 1.35 pF a side. The output devices carry 102 uA at ss_cold.
+     - More NMOS class-AB reference current (3.5 uA), a narrower output NMOS for less gate capacitance, nulling resistors of about 8 kohm and 1.35 pF a side. The output devices carry 102 uA at ss_cold.
      - loop and step benches at every corner and both supply ends; iq bench (project row iq_output_spread)
    * - The unity-gain bandwidth fell to 4.27 MHz at ss, 85 C, 1.98 V and spread over 4.3 MHz to 13.4 MHz across the corners.
      - blocks unity_gain_bandwidth

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).parent.parent / "crossings"))
-from run import spec_titles, table_status  # noqa: E402
+from run import spec_titles, table_status, table_worst  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 
@@ -17,6 +17,12 @@ def test_rows_keep_their_own_status():
         "gm_flat": "missed on the schematic",
         "gm_low_supply": "met on the schematic",
     }
+
+
+def test_worst_figure_names_its_place():
+    worst = table_worst(CASES / "crossings_table.md", spec_titles())
+    assert worst["gm_flat"] == "21.435 % at tt_hot vdd=1.98"
+    assert worst["gm_low_supply"] == "88.726 % at tt_hot vdd=1.62"
 
 
 def test_short_table_line_fails():
