@@ -17,6 +17,13 @@ build/rtl/estrab_cal.vvp: rtl/estrab_cal.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# drawn input stage
+.PHONY: layout
+layout: build/gds/estrab_input.gds
+
+build/gds/estrab_input.gds: layout/estrab_input.py
+	$(PYTHON_EXE) layout/estrab_input.py
+
 # calibration transient at one corner
 cal: rtl
 	signoff sim $(CONFIG) cal --corner $(CORNER)

@@ -20,12 +20,12 @@ XMP2 FNL INN SP SP sky130_fd_pr__pfet_01v8 w=270 l=0.15 ad=78.3 as=78.3 pd=540.5
 * electronic Zener, gates on ZG
 * ZG stands for the common mode at which both pairs share their tails. The Zener NMOS is a copy of
 * one pair device fed 3.4 uA (0.47 of half the NMOS tail), so ZG sits one pair VGS above SN at the
-* mid-rail split. The Zener PMOS is 615/270 of a pair device and takes 0.53 of the PMOS tail there,
+* mid-rail split. The Zener PMOS is 594/270 of a pair device and takes 0.52 of the PMOS tail there,
 * so at that split every Zener device runs at its pair's current density and the split is a ratio
 * of widths at every corner and bias current.
 XMZN ZG ZG SN VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMZC ZG PB VDD VDD sky130_fd_pr__pfet_01v8 w=13.6 l=2 ad=3.944 as=3.944 pd=27.78 ps=27.78
-XMZP ZD ZG SP SP sky130_fd_pr__pfet_01v8 w=615 l=0.15 ad=178.35 as=178.35 pd=1230.58 ps=1230.58
+XMZP ZD ZG SP SP sky130_fd_pr__pfet_01v8 w=594 l=0.15 ad=172.26 as=172.26 pd=1188.58 ps=1188.58
 
 * Zener PMOS drain held at the folding level
 * Drain-induced barrier lowering at L = 0.15 um changes the PMOS current by a factor of 3.5 for
