@@ -24,6 +24,11 @@ layout: build/gds/estrab_input.gds
 build/gds/estrab_input.gds: layout/estrab_input.py
 	$(PYTHON_EXE) layout/estrab_input.py
 
+# picture of the drawn input stage
+.PHONY: layout-png
+layout-png: build/gds/estrab_input.gds
+	$(PYTHON_EXE) layout/plot_layout.py
+
 # calibration transient at one corner
 cal: rtl
 	signoff sim $(CONFIG) cal --corner $(CORNER)

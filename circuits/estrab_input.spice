@@ -56,12 +56,4 @@ XMZ2 ZX ZM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 p
 XMZ3 ZX ZX VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58
 XMZ4 SN ZX VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* wire estimates
-CW1 SN VSS 10f
-CW2 SP VSS 10f
-CW3 ZG VSS 5f
-CW4 ZD VSS 5f
-CW5 ZM VSS 5f
-CW6 ZX VSS 5f
-
 .ends estrab_input

@@ -94,3 +94,8 @@ Reference amplifier in the gm bench
 -----------------------------------
 
 The gm bench now holds GP, GN and the mirror branch at the levels of an estrab_amp follower at VDD/2 in the same deck. Swept by ``dc``, every point went through gmin stepping and one corner took over six minutes. The bench now takes the reference levels from an operating point and sweeps the common mode with a 200 us transient ramp, which gives the same figures within 0.1% in 30 s. Shown by ``signoff sim signoff/estrab.toml gm --corner tt --at vdd=1.71`` on 2026-12-20.
+
+Tail fingers in another model bin
+---------------------------------
+
+The first drawn input stage gave 28.1% gm deviation at tt, 1.98 V, on the extracted netlist against 15.8% on the schematic. The tails had been drawn as 4 um fingers, while the bias references in estrab_bias are single 20 um and 40 um devices. The kit's models change bin at W = 7 um and shift the threshold with 1/W, so the tails carried about 10% more than their schematic and the rails rose against mid-rail. Every tail and bias copy is now drawn with fingers of at least 7 um (9 um NMOS, 13 um and 13.6 um PMOS), which gives 12.0% at tt, 1.71 V. Shown by ``signoff sim signoff/estrab_input.toml gm --corner tt --at vdd=1.71,1.98`` on 2026-12-20.

@@ -91,11 +91,11 @@ pmos = pairs(pmos_order, "SP", {"A": "INP", "B": "INN", "Z": "ZG", "D": "SP"},
 nmos = pairs("ABZZBA", "SN", {"A": "INP", "B": "INN", "Z": "ZG", "D": "SN"},
              {"A": "FPR", "B": "FPL", "Z": "ZG", "D": "SN"}, dummy="D")
 
-# tails and bias copies on PB
-ptail = alternate(26, "VDD", "SP", "PB")
-ptail = (ptail[0] + ["ZS", "VDD"], ptail[1] + ["PB", "PB"])
-zener_source = alternate(4, "VDD", "ZG", "PB")
-ntail = alternate(9, "VSS", "SN", "NB")
+# tails and bias copies, at least 7 um a finger to stay in the model bin of the bias references
+ptail = alternate(8, "VDD", "SP", "PB")
+zener_source = alternate(1, "VDD", "ZG", "PB")
+hold_tail = alternate(1, "VDD", "ZS", "PB")
+ntail = alternate(4, "VSS", "SN", "NB")
 
 # mirrors, each unit two fingers
 standing = pairs("FGGFFGGF", "VDD", {"F": "PB", "G": "PB", "D": "VDD"},
@@ -113,13 +113,14 @@ load = pairs("ABBA", "VSS", {"A": "ZQ", "B": "ZQ", "D": "VSS"},
 ROWS = [
     [Island("input_p", "p", 13.5, 0.15, *pmos, well="SP"),
      Island("miller", "p", 8, 8, ["ZD", "ZD"], ["ZM"], well="ZD")],
-    [Island("tail_p", "p", 4, 2, *ptail, well="VDD"),
-     Island("zener_source", "p", 3.4, 2, *zener_source, well="VDD"),
+    [Island("tail_p", "p", 13, 2, *ptail, well="VDD"),
+     Island("zener_source", "p", 13.6, 2, *zener_source, well="VDD"),
+     Island("hold_tail", "p", 8, 2, *hold_tail, well="VDD"),
      Island("standing", "p", 3, 2, *standing, well="VDD"),
      Island("return", "p", 2, 2, *returned, well="VDD"),
      Island("hold_input", "p", 1, 0.5, *hold_input, well="VDD")],
     [Island("input_n", "n", 7.5, 0.5, *nmos, lvt=True),
-     Island("tail_n", "n", 4, 2, *ntail),
+     Island("tail_n", "n", 9, 2, *ntail),
      Island("sink", "n", 2.5, 2, *sink, lvt=True),
      Island("load", "n", 1, 2, *load, lvt=True)],
 ]
