@@ -83,17 +83,17 @@ Zener split set by drain voltage
 
 The four attempts above left the mid-rail split at a different place in each corner. With the common mode swept at 1.71 V, the NMOS pair carried 0.50 of its tail and the PMOS pair 0.59 at mid-rail at ff, -40 C, but 0.33 and 0.46 at ss, 85 C. The cause is the Zener PMOS drain. It sat on the return mirror's diode at 0.56 V, while the pair's drains sit on the folding nodes at 0.21 V (ff, -40 C) to 0.30 V (ss, 85 C). At L = 0.15 um a PMOS carries 3.5 times the current for 0.15 V more drain voltage at ff, -40 C, and 1.3 times at ss, 85 C, so the Zener's share of the PMOS tail followed the corner. The Zener NMOS was diode-connected at a different current density from the pair, which added its own drift.
 
-The Zener was redrawn so that the split is a ratio of widths. The Zener NMOS is a copy of one pair device, fed a fixed 3.4 uA from PB, which is its pair's current density at the split. The Zener PMOS has the pair's length and density at the split, and a small amplifier holds its drain at the mean of FNL and FNR. Its current returns into the NMOS tail through mirrors of 5 to 9 units, the ratio of the two tails. With one Zener device at a fixed current, the Zener voltage moves with only one logarithm, which makes both handovers shallower than a Zener of two diodes would. The gm deviation is now 15.8% at tt, 10.8% at ss_cold, 12.5% at ss_hot, 12.6% at ff_cold and 15.7% at ff_hot, at the worse of 1.71 V and 1.98 V. With IBIAS at 7 uA and 13 uA the worst is 18.2% (tt, 7 uA). Shown by ``signoff sim signoff/estrab.toml gm --corner CORNER --at vdd=1.62,1.71,1.98`` at every corner on 2026-12-20, and by a development copy of the gm bench with IBIAS changed.
+The Zener was redrawn so that the split is a ratio of widths. The Zener NMOS is a copy of one pair device, fed a fixed 3.4 uA from PB, which is its pair's current density at the split. The Zener PMOS has the pair's length and density at the split, and a small amplifier holds its drain at the mean of FNL and FNR. Its current returns into the NMOS tail through mirrors of 5 to 9 units, the ratio of the two tails. With one Zener device at a fixed current, the Zener voltage moves with only one logarithm, which makes both handovers shallower than a Zener of two diodes would. On the extracted input stage the gm deviation is now 12.0% at tt, 15.1% at ss_cold, 10.4% at ss_hot, 11.3% at ff_cold and 14.2% at ff_hot, at the worse of 1.71 V and 1.98 V, and the least gm at 1.62 V is 84.3% of the mid-rail gm at 1.8 V (ff_hot). Shown by ``signoff sim signoff/estrab_input.toml gm --corner CORNER --at vdd=1.62,1.71,1.98`` at every corner on 2026-12-20. On the schematic, with IBIAS at 7 uA and 13 uA instead of 10 uA, the worst deviation was 18.2% (tt, 7 uA), shown by a development copy of the gm bench at every corner on the same day.
 
 Zener drain amplifier ringing
 -----------------------------
 
-The first version of the amplifier that holds the Zener PMOS drain rang near 2 MHz for microseconds after a 0.1 V common-mode step at tt and ss_cold, because its output and the Zener drain are both high-impedance nodes. A 0.5 pF Miller capacitor (a PMOS in accumulation) between them settles it within 0.3 us at every corner. The follower step bench gives 27.0% overshoot at ss_cold, 1.62 V, against 26.0% before the change. Shown by a development transient of the input stage on its folding stage and by ``signoff sim signoff/estrab.toml step --corner ss_cold --at vdd=1.62`` on 2026-12-20.
+The first version of the amplifier that holds the Zener PMOS drain rang near 2 MHz for microseconds after a 0.1 V common-mode step at tt and ss_cold, because its output and the Zener drain are both high-impedance nodes. A 0.5 pF Miller capacitor (a PMOS in accumulation) between them settles it within 0.3 us at every corner. The loop still broke into a limit cycle after a common-mode step to 0.2 V at tt, ss_cold and ff_cold, where the Zener current falls under 3 uA and XMZ1 loses its gm. A standing 6 uA into ZD, with the same current into ZX so that the returned current is unchanged, settles it at both rails. The follower step bench gives 27.0% overshoot at ss_cold, 1.62 V, against 26.0% before the change. Shown by a development transient of the input stage on its folding stage and by ``signoff sim signoff/estrab.toml step --corner ss_cold --at vdd=1.62`` on 2026-12-20.
 
 Reference amplifier in the gm bench
 -----------------------------------
 
-The gm bench now holds GP, GN and the mirror branch at the levels of an estrab_amp follower at VDD/2 in the same deck. Swept by ``dc``, every point went through gmin stepping and one corner took over six minutes. The bench now takes the reference levels from an operating point and sweeps the common mode with a 200 us transient ramp, which gives the same figures within 0.1% in 30 s. Shown by ``signoff sim signoff/estrab.toml gm --corner tt --at vdd=1.71`` on 2026-12-20.
+The gm bench now holds GP, GN and the mirror branch at the levels of an estrab_amp follower at VDD/2 in the same deck. Swept by ``dc``, every point went through gmin stepping and one corner took over six minutes. The bench now takes the reference levels from an operating point and sweeps the common mode with a 200 us transient ramp, which gives the same figures within 0.1% in 30 s. The levels differ from the fixed ones the bench used to hold (GP 0.6 V below VDD, GN at 0.6 V, 0.5 V across the mirror branch). At ff_hot, 1.71 V, for example, the reference puts GP 0.35 V below VDD and 0.76 V across the mirror branch. Shown by ``signoff sim signoff/estrab.toml gm --corner tt --at vdd=1.71`` on 2026-12-20.
 
 Tail fingers in another model bin
 ---------------------------------

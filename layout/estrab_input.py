@@ -100,6 +100,7 @@ ntail = alternate(4, "VSS", "SN", "NB")
 # mirrors, each unit two fingers
 standing = pairs("FGGFFGGF", "VDD", {"F": "PB", "G": "PB", "D": "VDD"},
                  {"F": "ZD", "G": "ZX", "D": "VDD"}, dummy="D")
+# Nine units against five cannot both be symmetric, so the five sit 0.16 unit off the nine's centroid.
 ret_order = ["U" if k not in (1, 4, 6, 9, 12) else "V" for k in range(14)]
 returned = pairs(ret_order, "VDD", {"U": "ZX", "V": "ZX", "D": "VDD"},
                  {"U": "ZX", "V": "SN", "D": "VDD"}, dummy="D")
