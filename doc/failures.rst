@@ -83,7 +83,7 @@ Zener split set by drain voltage
 
 The four attempts above left the mid-rail split at a different place in each corner. With the common mode swept at 1.71 V, the NMOS pair carried 0.50 of its tail and the PMOS pair 0.59 at mid-rail at ff, -40 C, but 0.33 and 0.46 at ss, 85 C. The cause is the Zener PMOS drain. It sat on the return mirror's diode at 0.56 V, while the pair's drains sit on the folding nodes at 0.21 V (ff, -40 C) to 0.30 V (ss, 85 C). At L = 0.15 um a PMOS carries 3.5 times the current for 0.15 V more drain voltage at ff, -40 C, and 1.3 times at ss, 85 C, so the Zener's share of the PMOS tail followed the corner. The Zener NMOS was diode-connected at a different current density from the pair, which added its own drift.
 
-The Zener was redrawn so that the split is a ratio of widths. The Zener NMOS is a copy of one pair device, fed a fixed 3.4 uA from PB, which is its pair's current density at the split. The Zener PMOS has the pair's length and density at the split, and a small amplifier holds its drain at the mean of FNL and FNR. Its current returns into the NMOS tail through mirrors of 5 to 9 units, the ratio of the two tails. With one Zener device at a fixed current, the Zener voltage moves with only one logarithm, which makes both handovers shallower than a Zener of two diodes would. On the extracted input stage the gm deviation is now 12.0% at tt, 15.1% at ss_cold, 10.4% at ss_hot, 11.3% at ff_cold and 14.2% at ff_hot, at the worse of 1.71 V and 1.98 V, and the least gm at 1.62 V is 84.3% of the mid-rail gm at 1.8 V (ff_hot). Shown by ``signoff sim signoff/estrab_input.toml gm --corner CORNER --at vdd=1.62,1.71,1.98`` at every corner on 2026-12-20. On the schematic, with IBIAS at 7 uA and 13 uA instead of 10 uA, the worst deviation was 18.2% (tt, 7 uA), shown by a development copy of the gm bench at every corner on the same day.
+The Zener was redrawn so that the split is a ratio of widths. The Zener NMOS is a copy of one pair device, fed a fixed 3.4 uA from PB, which is its pair's current density at the split. The Zener PMOS has the pair's length and density at the split, and a small amplifier holds its drain at the mean of FNL and FNR. Its current returns into the NMOS tail through mirrors of 5 to 9 units, the ratio of the two tails. With one Zener device at a fixed current, the Zener voltage moves with only one logarithm, which makes both handovers shallower than a Zener of two diodes would. On the extracted input stage the gm deviation is now 12.0% at tt, 15.1% at ss_cold, 10.4% at ss_hot, 11.3% at ff_cold and 14.2% at ff_hot, at the worse of 1.71 V and 1.98 V, and the least gm at 1.62 V is 84.3% of the mid-rail gm at 1.8 V (ff_hot). Shown by ``signoff sim signoff/estrab_input.toml gm --corner CORNER --at vdd=1.62,1.71,1.98`` at every corner on 2026-12-20. With IBIAS at 7 uA and 13 uA instead of 10 uA, the worst deviation is 16.2% (ss_cold, 13 uA, 1.98 V), shown by a development copy of the gm bench on the extracted input stage at every corner on the same day.
 
 Zener drain amplifier ringing
 -----------------------------
