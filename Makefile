@@ -19,6 +19,18 @@ build/rtl/estrab_cal.vvp: rtl/estrab_cal.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# drawn input stage
+.PHONY: layout
+layout: build/gds/estrab_input.gds
+
+build/gds/estrab_input.gds: layout/estrab_input.py
+	$(PYTHON_EXE) layout/estrab_input.py
+
+# picture of the drawn input stage
+.PHONY: layout-png
+layout-png: build/gds/estrab_input.gds
+	$(PYTHON_EXE) layout/plot_layout.py
+
 # calibration transient at one corner
 cal: rtl
 	signoff sim $(CONFIG) cal --corner $(CORNER)

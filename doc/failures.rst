@@ -118,19 +118,24 @@ Zener split set by drain voltage
 
 The four attempts above left the mid-rail split at a different place in each corner. With the common mode swept at 1.71 V, the NMOS pair carried 0.50 of its tail and the PMOS pair 0.59 at mid-rail at ff, -40 C, but 0.33 and 0.46 at ss, 85 C. The cause is the Zener PMOS drain. It sat on the return mirror's diode at 0.56 V, while the pair's drains sit on the folding nodes at 0.21 V (ff, -40 C) to 0.30 V (ss, 85 C). At L = 0.15 um a PMOS carries 3.5 times the current for 0.15 V more drain voltage at ff, -40 C, and 1.3 times at ss, 85 C, so the Zener's share of the PMOS tail followed the corner. The Zener NMOS was diode-connected at a different current density from the pair, which added its own drift.
 
-The Zener was redrawn so that the split is a ratio of widths. The Zener NMOS is a copy of one pair device, fed a fixed 3.4 uA from PB, which is its pair's current density at the split. The Zener PMOS has the pair's length and density at the split, and a small amplifier holds its drain at the mean of FNL and FNR. Its current returns into the NMOS tail through mirrors of 5 to 9 units, the ratio of the two tails. With one Zener device at a fixed current, the Zener voltage moves with only one logarithm, which makes both handovers shallower than a Zener of two diodes would. The gm deviation is now 15.8% at tt, 10.8% at ss_cold, 12.5% at ss_hot, 12.6% at ff_cold and 15.7% at ff_hot, at the worse of 1.71 V and 1.98 V. With IBIAS at 7 uA and 13 uA the worst is 18.2% (tt, 7 uA). Shown by ``signoff sim signoff/estrab.toml gm --corner CORNER --at vdd=1.62,1.71,1.98`` at every corner on 2026-12-20, and by a development copy of the gm bench with IBIAS changed.
+The Zener was redrawn so that the split is a ratio of widths. The Zener NMOS is a copy of one pair device, fed a fixed 3.4 uA from PB, which is its pair's current density at the split. The Zener PMOS has the pair's length and density at the split, and a small amplifier holds its drain at the mean of FNL and FNR. Its current returns into the NMOS tail through mirrors of 5 to 9 units, the ratio of the two tails. With one Zener device at a fixed current, the Zener voltage moves with only one logarithm, which makes both handovers shallower than a Zener of two diodes would. On the extracted input stage the gm deviation is now 12.0% at tt, 15.1% at ss_cold, 10.4% at ss_hot, 11.3% at ff_cold and 14.2% at ff_hot, at the worse of 1.71 V and 1.98 V, and the least gm at 1.62 V is 84.3% of the mid-rail gm at 1.8 V (ff_hot). Shown by ``signoff sim signoff/estrab_input.toml gm --corner CORNER --at vdd=1.62,1.71,1.98`` at every corner on 2026-12-20. With IBIAS at 7 uA and 13 uA instead of 10 uA, the worst deviation is 16.2% (ss_cold, 13 uA, 1.98 V), shown by a development copy of the gm bench on the extracted input stage at every corner on the same day.
 
 Zener drain amplifier ringing
 -----------------------------
 
-The first version of the amplifier that holds the Zener PMOS drain rang near 2 MHz for microseconds after a 0.1 V common-mode step at tt and ss_cold, because its output and the Zener drain are both high-impedance nodes. A 0.5 pF Miller capacitor (a PMOS in accumulation) between them settles it within 0.3 us at every corner. The follower step bench gives 27.0% overshoot at ss_cold, 1.62 V, against 26.0% before the change. Shown by a development transient of the input stage on its folding stage and by ``signoff sim signoff/estrab.toml step --corner ss_cold --at vdd=1.62`` on 2026-12-20.
+The first version of the amplifier that holds the Zener PMOS drain rang near 2 MHz for microseconds after a 0.1 V common-mode step at tt and ss_cold, because its output and the Zener drain are both high-impedance nodes. A 0.5 pF Miller capacitor (a PMOS in accumulation) between them settles it within 0.3 us at every corner. The loop still broke into a limit cycle after a common-mode step to 0.2 V at tt, ss_cold and ff_cold, where the Zener current falls under 3 uA and XMZ1 loses its gm. A standing 6 uA into ZD, with the same current into ZX so that the returned current is unchanged, settles it at both rails. The follower step bench gives 27.0% overshoot at ss_cold, 1.62 V, against 26.0% before the change. Shown by a development transient of the input stage on its folding stage and by ``signoff sim signoff/estrab.toml step --corner ss_cold --at vdd=1.62`` on 2026-12-20.
 
 Reference amplifier in the gm bench
 -----------------------------------
 
-The gm bench now holds GP, GN and the mirror branch at the levels of an estrab_amp follower at VDD/2 in the same deck. Swept by ``dc``, every point went through gmin stepping and one corner took over six minutes. The bench now takes the reference levels from an operating point and sweeps the common mode with a 200 us transient ramp, which gives the same figures within 0.1% in 30 s. Shown by ``signoff sim signoff/estrab.toml gm --corner tt --at vdd=1.71`` on 2026-12-20.
+The gm bench now holds GP, GN and the mirror branch at the levels of an estrab_amp follower at VDD/2 in the same deck. Swept by ``dc``, every point went through gmin stepping and one corner took over six minutes. The bench now takes the reference levels from an operating point and sweeps the common mode with a 200 us transient ramp, which gives the same figures within 0.1% in 30 s. The levels differ from the fixed ones the bench used to hold (GP 0.6 V below VDD, GN at 0.6 V, 0.5 V across the mirror branch). At ff_hot, 1.71 V, for example, the reference puts GP 0.35 V below VDD and 0.76 V across the mirror branch. Shown by ``signoff sim signoff/estrab.toml gm --corner tt --at vdd=1.71`` on 2026-12-20.
 
 Phase margin with fast transistors and slow passives
 ----------------------------------------------------
 
 The crossing runs found 33.8 deg of phase margin at ff, -40 C, 1.98 V with slow passives and the input at 0.2 V, against 55 deg, where the five sign-off corners gave at least 58.6 deg. The 30-square nulling resistors, at their high corner, put the left-half-plane zero near 10 MHz, under the crossover of the fast and cold amplifier, so the loop gain flattened and crossed unity again at 49 MHz. The resistors are now 24 squares. The margin there is 85.3 deg at 1.62 V and 87.5 deg at 1.98 V, the least over the five corners is 58.4 deg (ss_cold, 1.62 V) and the least bandwidth 6.09 MHz (ff_hot, 1.62 V). Shown by ``make crossings`` and by ``signoff sim crossings/estrab_crossings.toml loop --corner ff_cold_slow_passives,ss_cold,ff_hot,ss_hot -j 5`` on 2026-12-21.
+
+Tail fingers in another model bin
+---------------------------------
+
+The first drawn input stage gave 28.1% gm deviation at tt, 1.98 V, on the extracted netlist against 15.8% on the schematic. The tails had been drawn as 4 um fingers, while the bias references in estrab_bias are single 20 um and 40 um devices. The kit's models change bin at W = 7 um and shift the threshold with 1/W, so the tails carried about 10% more than their schematic and the rails rose against mid-rail. Every tail and bias copy is now drawn with fingers of at least 7 um (9 um NMOS, 13 um and 13.6 um PMOS), which gives 12.0% at tt, 1.71 V. Shown by ``signoff sim signoff/estrab_input.toml gm --corner tt --at vdd=1.71,1.98`` on 2026-12-20.
