@@ -6,11 +6,12 @@ BENCH ?= cal
 JOBS ?= 4
 SAMPLES ?= 40
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 export TMPDIR ?= /tmp
 
 .PHONY: all rtl cal sim trim signoff test crossings clean
 
-all: rtl
+all: rtl layout
 
 # compiled search logic for d_cosim
 rtl: build/rtl/estrab_cal.vvp
@@ -24,12 +25,12 @@ build/rtl/estrab_cal.vvp: rtl/estrab_cal.sv
 layout: build/gds/estrab_input.gds
 
 build/gds/estrab_input.gds: layout/estrab_input.py
-	$(PYTHON_EXE) layout/estrab_input.py
+	$(LAYOUT_PYTHON) layout/estrab_input.py
 
 # picture of the drawn input stage
 .PHONY: layout-png
 layout-png: build/gds/estrab_input.gds
-	$(PYTHON_EXE) layout/plot_layout.py
+	$(LAYOUT_PYTHON) layout/plot_layout.py
 
 # calibration transient at one corner
 cal: rtl
@@ -48,7 +49,7 @@ signoff: rtl
 	signoff run $(CONFIG)
 
 # each block's shortest bench at the crossings, outside CI
-crossings: rtl
+crossings: rtl layout
 	$(PYTHON) crossings/run.py -j $(JOBS)
 
 # the project's own tests
