@@ -88,7 +88,7 @@ The Zener was redrawn so that the split is a ratio of widths. The Zener NMOS is 
 Zener drain amplifier ringing
 -----------------------------
 
-The first version of the amplifier that holds the Zener PMOS drain rang near 2 MHz for microseconds after a 0.1 V common-mode step at tt and ss_cold, because its output and the Zener drain are both high-impedance nodes. A 0.5 pF Miller capacitor (a PMOS in accumulation) between them settles it within 0.3 us at every corner. The loop still broke into a limit cycle after a common-mode step to 0.2 V at tt, ss_cold and ff_cold, where the Zener current falls under 3 uA and XMZ1 loses its gm. A standing 6 uA into ZD, with the same current into ZX so that the returned current is unchanged, settles it at both rails. The follower step bench gives 27.0% overshoot at ss_cold, 1.62 V, against 26.0% before the change. Shown by a development transient of the input stage on its folding stage and by ``signoff sim signoff/estrab.toml step --corner ss_cold --at vdd=1.62`` on 2026-12-20.
+The first version of the amplifier that holds the Zener PMOS drain rang near 2 MHz for microseconds after a 0.1 V common-mode step at tt and ss_cold, because its output and the Zener drain are both high-impedance nodes. A 0.5 pF Miller capacitor (a PMOS in accumulation) between them settles it within 0.3 us at every corner. The loop still broke into a limit cycle after a common-mode step to 0.2 V at tt, ss_cold and ff_cold, where the Zener current falls under 3 uA and XMZ1 loses its gm. A standing 6 uA into ZD, with the same current into ZX so that the returned current is unchanged, settles it at both rails. Shown by a development transient of the input stage on its folding stage at every corner on 2026-12-20.
 
 Reference amplifier in the gm bench
 -----------------------------------
@@ -99,3 +99,8 @@ Tail fingers in another model bin
 ---------------------------------
 
 The first drawn input stage gave 28.1% gm deviation at tt, 1.98 V, on the extracted netlist against 15.8% on the schematic. The tails had been drawn as 4 um fingers, while the bias references in estrab_bias are single 20 um and 40 um devices. The kit's models change bin at W = 7 um and shift the threshold with 1/W, so the tails carried about 10% more than their schematic and the rails rose against mid-rail. Every tail and bias copy is now drawn with fingers of at least 7 um (9 um NMOS, 13 um and 13.6 um PMOS), which gives 12.0% at tt, 1.71 V. Shown by ``signoff sim signoff/estrab_input.toml gm --corner tt --at vdd=1.71,1.98`` on 2026-12-20.
+
+Loop figures after the input stage change
+-----------------------------------------
+
+With the redrawn input stage the mid-rail gm no longer sags, so the crossover rises where the pairs share their tails. The least unity-gain bandwidth is now 5.50 MHz (ff_hot, 1.62 V), against 4.27 MHz before, and the unity_gain_bandwidth row is met at every corner. The phase margin fell from 45.4 deg to 41.0 deg at ss_cold, 1.62 V, and the follower step overshoot rose from 26.0% to 28.6% there, so both rows stay unmet and the compensation has to follow. The DC gain at ff_hot, 1.62 V, is 58.7 dB against 57.7 dB. Shown by ``signoff sim signoff/estrab.toml loop --corner CORNER --at vdd=1.62,1.98`` at every corner and ``signoff sim signoff/estrab.toml step --corner ss_cold --at vdd=1.62``, with the extracted input stage, on 2026-12-20.
