@@ -143,4 +143,4 @@ The first drawn input stage gave 28.1% gm deviation at tt, 1.98 V, on the extrac
 Loop figures after the input stage change
 -----------------------------------------
 
-With the redrawn input stage the mid-rail gm no longer sags, so the crossover rises where the pairs share their tails. The least unity-gain bandwidth is now 5.50 MHz (ff_hot, 1.62 V), against 4.27 MHz before, and the unity_gain_bandwidth row is met at every corner. The phase margin fell from 45.4 deg to 41.0 deg at ss_cold, 1.62 V, and the follower step overshoot rose from 26.0% to 28.6% there, so both rows stay unmet and the compensation has to follow. The DC gain at ff_hot, 1.62 V, is 58.7 dB against 57.7 dB. Shown by ``signoff sim signoff/estrab.toml loop --corner CORNER --at vdd=1.62,1.98`` at every corner and ``signoff sim signoff/estrab.toml step --corner ss_cold --at vdd=1.62``, with the extracted input stage, on 2026-12-20.
+With the redrawn input stage the mid-rail gm no longer sags, so the crossover rises where the pairs share their tails. The least unity-gain bandwidth is now 5.50 MHz (ff_hot, 1.62 V), against 4.27 MHz before, and the unity_gain_bandwidth row is met at every corner. On the first output stage and compensation the phase margin fell from 45.4 deg to 41.0 deg at ss_cold, 1.62 V, and the follower step overshoot rose from 26.0% to 28.6% there. Shown by ``signoff sim signoff/estrab.toml loop --corner CORNER --at vdd=1.62,1.98`` at every corner and ``signoff sim signoff/estrab.toml step --corner ss_cold --at vdd=1.62``, with the extracted input stage and the first output stage, on 2026-12-20. With the output stage and compensation described above (gain at fast and hot, phase margin at slow and cold) and the 24-square nulling resistors, the same benches give at least 58.4 deg and at most 13.1% overshoot at every corner.
