@@ -125,10 +125,11 @@ def write_report(results, date):
         "",
         "These runs hold each block's shortest bench at the crossings of process, supply,",
         "temperature and passives that the five sign-off corners leave out. They are made",
-        f"outside CI with ``make crossings``, and this page was written on {date}. Each figure comes",
-        "from the schematic netlists, or from the extracted layout where the sign-off",
-        "configuration names one, as the netlist column says. The status is the one that",
-        "``signoff sim`` printed for the row, judged against the specification's limit.",
+        f"outside CI with ``make crossings``, and this page was written on {date}. The input",
+        "stage is simulated from its extracted layout, because the sign-off configuration names",
+        "its layout, and every other block from its schematic. ``signoff sim`` labels such a",
+        "mixed run as schematic in the netlist column. The status is the one that it printed",
+        "for the row, judged against the specification's limit.",
         "",
     ]
     failed = [f"{bench} at {label}" for bench, label, _, rows, _ in results if rows is None]
@@ -186,11 +187,13 @@ def main():
     parser.add_argument("-j", "--jobs", type=int, default=4, help="runs at once, one core each")
     parser.add_argument("--bench", action="append",
                         help="simulate only these benches and read the others' last runs")
+    parser.add_argument("--report-only", action="store_true",
+                        help="simulate nothing and write the page from the last runs")
     args = parser.parse_args()
 
     out_root = ROOT / "build" / "crossings"
     out_root.mkdir(parents=True, exist_ok=True)
-    benches = args.bench or list(BENCHES)
+    benches = [] if args.report_only else args.bench or list(BENCHES)
     unknown = [bench for bench in benches if bench not in BENCHES]
     if unknown:
         parser.error(f"no crossing runs for {', '.join(unknown)}")
