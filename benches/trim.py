@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from model import MID_CODE, search  # noqa: E402
 
 DECK = ROOT / "benches" / "trim.sp"
+LATCH_DECK = ROOT / "benches" / "trim_latch.sp"
 LIMIT_MV = 0.6
 LATCH_RANGE = 0.064
 LATCH_RESOLUTION = 2e-3
@@ -41,7 +42,7 @@ def progress(text):
 class Session:
     """One ngspice process in pipe mode, so that every analysis sees the same mismatch draw."""
 
-    def __init__(self, deck, folder, vdd, log):
+    def __init__(self, deck, folder, vdd, log, saved="out inp vmid"):
         self.folder = Path(folder)
         self.vdd = vdd
         self.log = log
@@ -54,7 +55,7 @@ class Session:
             text=True,
             bufsize=1,
         )
-        self.run("set num_threads=1\noption method=gear\nsave out inp vmid cmp\nset wr_singlescale")
+        self.run(f"set num_threads=1\noption method=gear\nsave {saved}\nset wr_singlescale")
 
     def run(self, commands):
         self.process.stdin.write(commands + "\necho @@done\n")
@@ -201,23 +202,30 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     progress(f"{os.environ['SIGNOFF_CORNER']} seed {os.environ['SIGNOFF_SEED']} in {folder}")
 
-    # Write the sample's deck
-    text = DECK.read_text()
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        text = text.replace(f"${key}", os.environ[key])
-    deck = folder / "trim.sp"
-    deck.write_text(text.replace("$ROOT", str(ROOT)))
+    # Write the sample's decks
+    decks = {}
+    for source in (DECK, LATCH_DECK):
+        text = source.read_text()
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            text = text.replace(f"${key}", os.environ[key])
+        decks[source] = folder / source.name
+        decks[source].write_text(text.replace("$ROOT", str(ROOT)))
+
+    # Latch offset
+    with open(folder / "trim_latch.log", "w") as log:
+        progress("latch offset")
+        session = Session(decks[LATCH_DECK], folder, vdd, log, saved="cmp")
+        try:
+            latch = latch_offset(session)
+        finally:
+            session.close()
 
     with open(folder / "trim.log", "w") as log:
-        session = Session(deck, folder, vdd, log)
+        session = Session(decks[DECK], folder, vdd, log)
         try:
             # Follower offset before trim
             progress("follower offset at code 32")
             before = follower_offsets(session, MID_CODE)
-
-            # Latch offset
-            progress("latch offset")
-            latch = latch_offset(session)
 
             # Search without resolution to find a small residual for the window
             offsets = CalibrationOffsets(session)

@@ -45,16 +45,6 @@ CINPI inpi 0 10f
 CINNI inni 0 10f
 COUT out 0 20f
 
-* Latch on bench sources
-* Its inputs draw no DC current, so it is read apart from OUT. Each transient
-* strobes it once at 120 ns, after its input filters have settled, and CMP
-* starts low.
-VLP lp 0 {vdd/2}
-VLN ln 0 {vdd/2}
-VST strobe 0 PULSE(0 {vdd} 120n 2n 2n 60n 20u)
-XLAT vdd 0 lp ln strobe cmp estrab_latch
-.ic v(cmp)=0
-
 .control
 set num_threads=1
 .endc

@@ -144,3 +144,8 @@ Loop figures after the input stage change
 -----------------------------------------
 
 With the redrawn input stage the mid-rail gm no longer sags, so the crossover rises where the pairs share their tails. The least unity-gain bandwidth is now 5.50 MHz (ff_hot, 1.62 V), against 4.27 MHz before, and the unity_gain_bandwidth row is met at every corner. On the first output stage and compensation the phase margin fell from 45.4 deg to 41.0 deg at ss_cold, 1.62 V, and the follower step overshoot rose from 26.0% to 28.6% there. Shown by ``signoff sim signoff/estrab.toml loop --corner CORNER --at vdd=1.62,1.98`` at every corner and ``signoff sim signoff/estrab.toml step --corner ss_cold --at vdd=1.62``, with the extracted input stage and the first output stage, on 2026-12-20. With the output stage and compensation described above (gain at fast and hot, phase margin at slow and cold) and the 24-square nulling resistors, the same benches give at least 58.4 deg and at most 13.1% overshoot at every corner.
+
+Trim bench time on the extracted input stage
+--------------------------------------------
+
+With the drawn input stage in the sign-off configuration, a trim sample took about 75 s at ss_cold instead of 28 s on the schematic, because the extracted block has a device for each finger and every operating point of the buffer goes through gmin stepping. The latch offset alone took 34 s, because each of its six transients began with an operating point of the whole buffer. The latch is now read in a deck of its own within the same sample (its inputs are bench sources, so nothing else in the trim deck touches it), which takes 2 s, and a sample takes about 45 s. The first CI run on a clean clone was stopped after 31 minutes, in its planted faults, for this reason. Shown by ``signoff sim signoff/estrab.toml trim --corner ss_cold --samples 2 -j 2`` with and without ``--schematic`` on 2026-12-21.
