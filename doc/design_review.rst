@@ -99,7 +99,7 @@ The first whole circuit was then run at the crossings of process, supply, temper
      - loop and step benches at every corner and both supply ends; iq bench (project row iq_output_spread)
    * - The unity-gain bandwidth fell to 4.27 MHz at ss, 85 C, 1.98 V and spread over 4.3 MHz to 13.4 MHz across the corners.
      - blocks unity_gain_bandwidth
-     - Feeding the output stage moved its pole away from the crossover, which raised the hot corners most. Input tails that rise with temperature were not used, because a delta-VGS current across res_high_po rises only about 1.5% at the hot corners, where the slow passives already raise the resistance. The tails stay fixed, so the spread is narrower (5.7 MHz to 13.6 MHz) but not removed.
+     - Feeding the output stage moved its pole away from the crossover, which raised the hot corners most. Input tails that rise with temperature were not used, because a delta-VGS current across res_high_po rises only about 1.5% at the hot corners, where the slow passives already raise the resistance. The tails stay fixed, so the spread is narrower but not removed: 6.6 MHz to 12.7 MHz over the five corners and both supply ends in the sign-off run of 2026-12-21, on the extracted input stage.
      - loop bench at every corner and both supply ends (unity_gain_bandwidth)
    * - The gm deviation was 21.5% at ff, -40 C, 1.71 V and 21.4% at ss, 85 C, because the mid-rail split moved between corners and each handover dipped where a tail left saturation.
      - blocks gm_flat

@@ -2,7 +2,7 @@
 
 ESTRAB is a rail-to-rail input, class-AB output buffer amplifier for the analog front of a SKY130 microcontroller. It drives ADC inputs and buffers DAC outputs from a 1.62 V to 1.98 V supply over -40 C to 85 C, into 20 pF in parallel with 10 kohm returned to VDD/2. Each time it is enabled it measures and trims its own input offset with a 6-bit current DAC, a StrongARM latch and a successive-approximation search written in SystemVerilog, so its main figure is the residual offset after calibration (0.6 mV at VDD/2).
 
-The input stage is a pair of complementary differential pairs (nfet_01v8_lvt and pfet_01v8) held at constant gm by an electronic Zener, which fixes the sum of the two pairs' gate-source voltages across the common-mode range. A folded cascode summing stage drives a Miller-compensated class-AB output stage with floating class-AB control. The trim current enters the summing stage at its NMOS-side folding nodes.
+The input stage is a pair of complementary differential pairs (nfet_01v8_lvt and pfet_01v8) held at constant gm by an electronic Zener, which fixes the sum of the two pairs' gate-source voltages across the common-mode range. Each Zener device is a copy of its pair's device at the pair's current density at the mid-rail split, so the split is a ratio of widths at every corner, and a small amplifier holds the Zener PMOS drain at the folding level where the pair's drains sit. A folded cascode summing stage drives a Miller-compensated class-AB output stage with floating class-AB control. The trim current enters the summing stage at its NMOS-side folding nodes. The input stage is drawn by a klayout.db script, and every bench of the buffer simulates its extracted netlist.
 
 ```
           INP --+                  +------------- estrab_amp ---------------------------+
@@ -22,41 +22,48 @@ The input stage is a pair of complementary differential pairs (nfet_01v8_lvt and
 
 ## Results
 
-Every figure below comes from `signoff run signoff/estrab.toml` on 2026-12-20, at the four corners of the limits file (tt 1.8 V 27 C; ss 1.62 V -40 C; ss 1.62 V 85 C; ff 1.98 V -40 C) unless the row names fewer. Each is the worst over the corners that the row is judged at, and every one is simulated from the schematics (no layout is extracted yet). Rows marked pending stand in `signoff/pending`.
+Every figure below comes from the CI run on a clean clone of 2026-12-21 (`bash .ci/run`, which runs `signoff run signoff/estrab.toml` and `signoff run signoff/estrab_input.toml`). Each is the worst over the corners that the row is judged at: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, fast passives), ss_hot (ss, 1.62 V, 85 C, slow passives), ff_cold (ff, 1.98 V, -40 C, fast passives) and ff_hot (ff, 1.62 V, 85 C, slow passives), and at both supply ends where the row sweeps them. In signoff/estrab.toml every bench that contains the input stage simulates its extracted layout (capacitance only), with the other blocks from their schematics, and `signoff` labels such runs "on the schematic". The Netlist column says which. Rows marked pending stand in `signoff/pending`.
 
-| Row | Limit | Worst figure | At | Status |
-|---|---|---|---|---|
-| Residual offset after calibration, whole circuit with logic (calibration_typical) | at most 0.6 mV | 0.005 mV | tt | met |
-| Residual offset after calibration, nominal device (cal_residual) | at most 0.6 mV | 0.11 mV | ss_hot | met |
-| Clock cycles from enable to done (cal_cycles) | at most 100 | 97.5 | every corner | met |
-| Residual offset on three seeded mismatch samples (cal_mismatch, project row) | at most 0.6 mV | 0.18 mV | tt, sample 3 | met |
-| Residual offset yield over 40 samples (residual_yield) | 38 of 40 | 40 of 40, largest residual 0.19 mV | ss_cold | met |
-| Offset before and after trim at VDD/2, 0.2 V and VDD - 0.2 V (six reports, stretch) | reported | sigma before 2.07, 2.38, 2.46 mV; after 0.155, 1.22, 1.58 mV | tt, 40 samples | reported |
-| Input-stage gm deviation, 1.71 V and 1.98 V (gm_flat) | at most 20% | 21.5% | ff_cold, 1.71 V | pending |
-| Least input-stage gm at 1.62 V against mid-rail at 1.8 V (gm_low_supply) | at least 60% | 76.4% | ff_cold | met |
-| Open-loop DC gain (dc_gain) | at least 70 dB | 71.7 dB | ss_hot | met |
-| Unity-gain bandwidth (unity_gain_bandwidth) | at least 5 MHz | 5.15 MHz | ss_hot | met |
-| Phase margin (phase_margin) | at least 55 deg | 56.4 deg | ss_cold | met |
-| Output distance from VDD, sourcing 1 mA at 1.62 V (swing_high) | at most 100 mV | 4.3 mV | ss_hot | met |
-| Output distance from ground, sinking 1 mA at 1.62 V (swing_low) | at most 100 mV | 3.2 mV | ss_hot | met |
-| Quiescent current, including the 10 uA reference (quiescent_current) | at most 400 uA | 264 uA | tt | met |
-| Follower step overshoot (step_overshoot) | at most 20% | 15.8% | ss_cold | met |
-| Settling after a 10 us supply ramp (startup) | at most 10 us | 0 us | every corner | met |
-| Settling after EN rises with the supply up (enable_settle, project row) | at most 2 us | 0.72 us | ff_cold | met |
-| Normal-mode gate on-resistance (switch_on_resistance, project row) | at most 2 kohm | 1.73 kohm | ss_cold | met |
-| Output devices' quiescent current (iq_output_spread, project row) | 58.5 uA to 234 uA | 72 uA to 143 uA | ss_cold, ff_cold | met |
-| Input noise at 10 kHz (input_noise, stretch) | at most 40 nV/rtHz | 54.3 nV/rtHz | tt | unmet, gates nothing |
-| Model against transistors (model_offset, model_code) | 0.15 mV, 1 step | not built | every corner | pending |
-| Search logic bench and reset test (logic_bench, logic_reset) | 0 failures | not built as sign-off benches | tt | pending |
-| OpenROAD flow on the search logic (flow_violations, flow_slack_slow, flow_slack_fast) | 0, no negative slack | not built | tt | pending |
+| Row | Limit | Worst figure | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| residual_yield: residual offset at most 0.6 mV after calibration, by the model's search on each sample's transistor-level decisions | at least 38 of 40 (0.95) | 40 of 40 | ss_cold, 40 samples | extracted input stage | met |
+| offset_before_mid, _low, _high: offset before trim at VDD/2, 0.2 V, VDD - 0.2 V | reported | -4.29 to 4.75 mV, -4.56 to 5.26 mV, -3.50 to 6.09 mV | tt, 40 samples | extracted input stage | reported |
+| offset_after_mid, _low, _high: offset after trim at the same common modes | reported | -0.23 to 0.23 mV, -2.42 to 1.62 mV, -1.85 to 2.45 mV | tt, 40 samples | extracted input stage | reported |
+| gm_flat: input-stage gm deviation, 1.71 V and 1.98 V | at most 20% | 15.8% | ss_cold, 1.98 V | extracted input stage | met |
+| gm_low_supply: least gm at 1.62 V against mid-rail at 1.8 V | at least 60% | 84.1% | ss_cold | extracted input stage | met |
+| gm_flat_drawn (project row): the same deviation in the drawn block's own configuration | at most 20% | 15.8% | ss_cold, 1.98 V | extracted input stage | met |
+| dc_gain | at least 70 dB | 72.5 dB | ff_hot, 1.62 V | extracted input stage | met |
+| unity_gain_bandwidth | at least 5 MHz | 6.63 MHz | ff_hot, 1.62 V | extracted input stage | met |
+| phase_margin | at least 55 deg | 57.0 deg | ss_cold, 1.62 V | extracted input stage | met |
+| step_overshoot | at most 20% | 12.4% | ss_cold, 1.62 V | extracted input stage | met |
+| swing_high: distance from VDD sourcing 1 mA at 1.62 V | at most 100 mV | 14.4 mV | ss_hot | extracted input stage | met |
+| swing_low: distance from ground sinking 1 mA at 1.62 V | at most 100 mV | 6.5 mV | ss_hot | extracted input stage | met |
+| quiescent_current, including the 10 uA reference | at most 400 uA | 345 uA | tt | extracted input stage | met |
+| input_noise at 10 kHz, at the buffer's pins (stretch) | at most 40 nV/rtHz | 47.8 nV/rtHz | tt | extracted input stage | unmet, gates nothing |
+| startup: settling after a 10 us supply ramp | at most 10 us | 0 us | every corner | extracted input stage | met |
+| enable_settle (project row): settling after EN rises with the supply up | at most 2 us | 0.83 us | ff_cold | extracted input stage | met |
+| calibration_typical: whole circuit with logic | at most 0.6 mV | 0.058 mV | tt | extracted input stage | met |
+| cal_residual: nominal device, whole circuit with logic | at most 0.6 mV | 0.092 mV | ff_cold | extracted input stage | met |
+| cal_cycles: clock cycles from EN to DONE | at most 100 | 97.5 | every corner | extracted input stage | met |
+| cal_mismatch (project row): three seeded samples | at most 0.6 mV | 0.12 mV | tt, sample 2 | extracted input stage | met |
+| switch_on_resistance (project row): normal-mode gates over 0 V to VDD | at most 2 kohm | 1.73 kohm | ss_cold | schematic | met |
+| iq_output_spread (project row): output devices' quiescent current | 84.3 uA to 234 uA | 103 uA to 210 uA | ss_cold, ff_hot | extracted input stage | met |
+| zener_hold_ripple (project row): ripple on the Zener PMOS drain after a step near either rail | at most 1 mV | 0 mV (no sustained ringing) | every corner | extracted input stage | met |
+| model_offset, model_code: model against transistors | 0.15 mV, 1 step | not built | every corner | | pending |
+| logic_bench, logic_reset: search logic bench and reset test | 0 failures | not built as sign-off benches | tt | | pending |
+| flow_violations, flow_slack_slow, flow_slack_fast: OpenROAD flow on the search logic | 0, no negative slack | not built | tt | | pending |
 
-The search logic's own testbench (`tests/rtl_check.sh`, run by `make test`) passes its 1415 checks in Icarus, including an aborted and a repeated enable, and the RTL lints clean in Verilator and synthesises in Yosys. The trim step, read from the follower offset at codes 0, 32 and 63, is 0.50 mV at tt, 0.37 mV at ss_cold, 0.61 mV at ss_hot and 0.33 mV at ff_cold. These four figures come from a development follower deck run with `signoff sim` on 2026-12-20, which is not kept in the repository. The trim bench prints each sample's own step between its first two trial codes (step_mv), which ranges from 0.35 mV to 0.40 mV over the 40 samples at ss_cold.
+The drawn input stage has a configuration of its own, signoff/estrab_input.toml, whose verdict in the same CI run was SIGNOFF PASS. Its layout, drawn by layout/estrab_input.py with each matched set in common centroid between dummies, has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and LVS matches its schematic (22 devices and 10 ports). Extraction gives 1139 fF of wiring capacitance on 13,631 um2 (192.2 um by 70.9 um). Its project row gm_flat_drawn reads 15.8% at worst (ss_cold, 1.98 V), and the planted wrong-net fault of the layout script is caught by LVS. The picture below comes from `make layout-png`.
 
-The residual_yield row and the six offset reports come from the trim bench, which runs the model's search on each mismatch sample's transistor-level decisions (`signoff sim signoff/estrab.toml trim --corner ss_cold -j 3 --samples 40`, and the same at tt, on 2026-12-20), not from a whole `signoff run`.
+![Drawn input stage](doc/estrab_input_layout.png)
+
+The trim bench also prints each sample's trim step between its first two trial codes, 0.32 mV to 0.37 mV at ss_cold, and its window gain, 980 to 1070, which divides the latch offset (at most 16.5 mV) to under 17 uV at the input. The search logic's own testbench (`tests/rtl_check.sh`, run by `make test`) passes its 1415 checks in Icarus, including an aborted and a repeated enable, and the RTL lints clean in Verilator and synthesises in Yosys.
+
+The corner crossings that the five corners leave out (tt at -40 C and 85 C, ss with fast passives at 85 C, ff with slow passives at -40 C, and each corner at its other supply end) are run outside CI by `make crossings`, which writes doc/crossings.rst. Its last run on 2026-12-21 met every row at every crossing, after the nulling resistors were shortened for ff with slow passives.
 
 ## Running it
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice with XSPICE and d_cosim, Icarus Verilog, Verilator, Yosys with read_slang, Python 3 with pytest, and `signoff`, the machine's sign-off command, which this project relies on but does not contain. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice with XSPICE and d_cosim, Icarus Verilog, Verilator, Yosys with read_slang, Magic, Netgen and KLayout, Python 3 with pytest and the klayout module, and `signoff`, the machine's sign-off command, which this project relies on but does not contain. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`.
 
 Run the calibration transient at typical (it prints `cycles`, `code` and `residual_mv`):
 
@@ -70,16 +77,29 @@ Run the project's own tests (the command that CI runs):
 make test
 ```
 
-Other targets: `make sim BENCH=loop CORNER=ss_hot` runs one bench at one corner, and `make signoff` runs the whole sign-off. `.ci/run` builds everything, runs `signoff run signoff/estrab.toml`, runs `make test` and prints `signoff/pending`.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the input stage into build/gds/estrab_input.gds |
+| `make layout-png` | redraws doc/estrab_input_layout.png from that GDS |
+| `make sim BENCH=loop CORNER=ss_hot` | runs one bench at one corner |
+| `make trim CORNER=ss_cold SAMPLES=40` | runs the trim bench over mismatch samples |
+| `make crossings` | runs each block's shortest bench at the corner crossings and writes doc/crossings.rst |
+| `make signoff` | runs the whole sign-off of signoff/estrab.toml |
+
+`.ci/run` builds everything, runs `signoff run` on every configuration in signoff/, runs `make test` and prints `signoff/pending`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and the levels above (estrab_amp.spice, estrab.spice) |
+| layout/ | the klayout.db script that draws the input stage, and the script of its picture |
 | rtl/ | the calibration search (estrab_cal.sv) and its self-checking testbench |
-| model/ | the Python model of offset and trim, so far its successive-approximation search |
+| model/ | the Python model of offset and trim, so far its successive-approximation search and trim equations |
 | benches/ | ngspice decks, one per bench of the sign-off configuration, and the trim bench's script |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (estrab.toml for the buffer, estrab_input.toml for the drawn input stage), the locked limits and the pending list |
+| crossings/ | the configuration and script of the corner crossings |
 | tests/ | the project's own tests, with cases in tests/cases and planted faults in tests/faults |
-| doc/ | design review and failure log |
+| doc/ | design review, failure log, corner crossings and the layout picture |
