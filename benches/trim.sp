@@ -2,6 +2,7 @@ ESTRAB trim search on one mismatch sample
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/circuits/estrab_amp.spice
+.include $ROOT/circuits/estrab.spice
 
 * Supplies and references
 VDD vdd 0 {vdd}
@@ -36,14 +37,10 @@ BT3 trim3 0 V = {vdd}*(floor(v(code)/8 + 0.03125) - 2*floor(v(code)/16 + 0.01562
 BT4 trim4 0 V = {vdd}*(floor(v(code)/16 + 0.015625) - 2*floor(v(code)/32 + 0.0078125))
 BT5 trim5 0 V = {vdd}*(floor(v(code)/32 + 0.0078125) - 2*floor(v(code)/64 + 0.00390625))
 
-* Buffer with its calibration gates
-XSW vdd 0 inp inn out vmid cal follow inpi inni estrab_switch
-XAMP vdd 0 inpi inni out ibias en cal trim0 trim1 trim2 trim3 trim4 trim5 estrab_amp
-
-* Wire estimates of the analog top
-CINPI inpi 0 10f
-CINNI inni 0 10f
-COUT out 0 20f
+* Buffer with its calibration gates, latch held in reset
+* The latch is read in its own deck, so STROBE stays low here.
+VST strobe 0 0
+XDUT vdd 0 inp inn out vmid ibias en cal follow strobe trim0 trim1 trim2 trim3 trim4 trim5 cmp estrab
 
 .control
 set num_threads=1
