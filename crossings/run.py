@@ -55,27 +55,26 @@ def spec_titles():
     return titles
 
 
-def table_status(table_path, titles):
-    """Read the status of every row from the run's table."""
-    status = {}
-    lines = table_path.read_text().splitlines()
-    for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) != 8 or cells[0] not in titles:
-            raise ValueError(f"{table_path}: cannot read table line {line!r}")
-        status[titles[cells[0]]] = cells[7]
-    return status
-
-
-def table_worst(table_path, titles):
-    """Read the worst figure and its place for every row from the run's table."""
-    worst = {}
+def table_rows(table_path, titles):
+    """Read the cells of every row of the run's table, by row name."""
+    rows = {}
     for line in table_path.read_text().splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) != 8 or cells[0] not in titles:
             raise ValueError(f"{table_path}: cannot read table line {line!r}")
-        worst[titles[cells[0]]] = f"{cells[2]} {cells[3]} at {cells[4]}"
-    return worst
+        rows[titles[cells[0]]] = cells
+    return rows
+
+
+def table_status(table_path, titles):
+    """Status of every row from the run's table."""
+    return {name: cells[7] for name, cells in table_rows(table_path, titles).items()}
+
+
+def table_worst(table_path, titles):
+    """Worst figure and its place for every row from the run's table."""
+    return {name: f"{cells[2]} {cells[3]} at {cells[4]}"
+            for name, cells in table_rows(table_path, titles).items()}
 
 
 def run_one(bench, corner, vdd, out_root, simulate=True):
