@@ -4,6 +4,7 @@ from .search import BITS, search
 from .trim import (
     CODES,
     MID_CODE,
+    bit_steps,
     ideal_decision,
     read_table,
     residual,
@@ -15,6 +16,7 @@ __all__ = [
     "BITS",
     "CODES",
     "MID_CODE",
+    "bit_steps",
     "ideal_decision",
     "read_table",
     "residual",

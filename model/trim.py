@@ -4,18 +4,35 @@ import math
 import numbers
 from pathlib import Path
 
+from .search import BITS
+
 CODES = 64
 MID_CODE = 32
 
 
+def bit_steps(step):
+    """Per-bit trim steps, bit 0 first, from one step or from six measured ones."""
+    if isinstance(step, numbers.Real):
+        return [_number(step, "trim step") * (1 << bit) for bit in range(BITS)]
+    steps = [_number(value, f"step of bit {bit}") for bit, value in enumerate(step)]
+    if len(steps) != BITS:
+        raise ValueError(f"{BITS} bit steps expected, got {len(steps)}")
+    return steps
+
+
 def trim_voltage(code, step):
-    """Input-referred trim, V_trim = (code - 32) x step, rising with code."""
-    return (code - MID_CODE) * step
+    """Input-referred trim, zero at code 32 and rising with code.
+
+    With one step this is (code - 32) x step. With six bit steps each set bit adds its
+    own step, and the midscale unit takes off the step of bit 5.
+    """
+    steps = bit_steps(step)
+    return sum(steps[bit] * (((code >> bit) & 1) - ((MID_CODE >> bit) & 1)) for bit in range(BITS))
 
 
 def residual(offset, code, step, calibrating=False):
-    """Offset with a code applied; during CAL the half-step unit takes off step / 2."""
-    half_step = step / 2 if calibrating else 0.0
+    """Offset with a code applied; during CAL the half-step unit takes off half of bit 0's step."""
+    half_step = bit_steps(step)[0] / 2 if calibrating else 0.0
     return offset + trim_voltage(code, step) - half_step
 
 

@@ -15,6 +15,7 @@ from model import (  # noqa: E402
     residual,
     search,
     table_decision,
+    trim_voltage,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -140,3 +141,23 @@ def test_garbled_table_file_fails(case):
 def test_missing_table_file_fails():
     with pytest.raises(FileNotFoundError):
         read_table(CASES / "no_such_table.txt")
+
+
+def test_equal_bit_steps_match_one_step():
+    for code in (0, 17, 32, 45, 63):
+        assert trim_voltage(code, [0.5 * (1 << bit) for bit in range(6)]) == pytest.approx(trim_voltage(code, 0.5))
+
+
+def test_unequal_bit_steps_add_per_bit():
+    steps = [0.4, 1.1, 1.9, 4.2, 7.6, 16.5]
+    assert trim_voltage(32, steps) == 0.0
+    assert trim_voltage(33, steps) == pytest.approx(0.4)
+    assert trim_voltage(31, steps) == pytest.approx(0.4 + 1.1 + 1.9 + 4.2 + 7.6 - 16.5)
+    assert residual(0.0, 32, steps, calibrating=True) == pytest.approx(-0.2)
+
+
+def test_bit_steps_refuse_a_short_or_garbled_list():
+    with pytest.raises(ValueError):
+        trim_voltage(40, [0.5, 1.0, 2.0])
+    with pytest.raises(ValueError):
+        trim_voltage(40, [0.5, 1.0, "two", 4.0, 8.0, 16.0])
