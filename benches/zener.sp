@@ -9,7 +9,7 @@ vmidsrc vmidsrc 0 {vdd/2}
 rmid vmidsrc vmid 1k
 
 * 20 mV step with 10 ns edges through 1 kohm
-vstep src 0 pulse(0.2 0.22 1u 10n 10n 1 2)
+vstep src 0 pulse(0.2 0.22 0.5u 10n 10n 1 2)
 rsrc src inp 1k
 
 * 20 pF and 10 kohm to VDD/2
@@ -36,12 +36,13 @@ let k = 0
 while k < 6
   let low = levels[k]
   let high = low + 0.02
-  alter @vstep[pulse] = [ $&low $&high 1e-6 10e-9 10e-9 1 2 ]
-  tran 2n 8u 0 5n
+  alter @vstep[pulse] = [ $&low $&high 0.5e-6 10e-9 10e-9 1 2 ]
+  tran 5n 6.5u 0 20n
 
-  * Take the peak-to-peak of ZD over the last 2 us, long after the step has settled
-  meas tran zd_max max v(xdut.xamp.xinput.zd) from=6u to=8u
-  meas tran zd_min min v(xdut.xamp.xinput.zd) from=6u to=8u
+  * Take the peak-to-peak of ZD over the last 1 us, long after the step has settled
+  * A limit cycle of this loop runs at 0.7 MHz to 3.2 MHz, so 1 us holds at least one period.
+  meas tran zd_max max v(xdut.xamp.xinput.zd) from=5.5u to=6.5u
+  meas tran zd_min min v(xdut.xamp.xinput.zd) from=5.5u to=6.5u
   let ripple = (zd_max - zd_min)*1e3
   echo "input $&low V: ZD between $&zd_min V and $&zd_max V, ripple $&ripple mV"
   if ripple > worst
