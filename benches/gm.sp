@@ -83,7 +83,9 @@ alter @v.xd.vgn[dc] = gn_held18
 alter @v.xc.val[dc] = al_bl_held18
 alter @v.xd.val[dc] = al_bl_held18
 
-* sweep the common mode slowly
+* switch the references off, since the held levels are set, and sweep the common mode slowly
+alter vref dc=0
+alter vref18 dc=0
 tran 1u 200u 0 1u
 linearize
 
