@@ -1,77 +1,94 @@
 Design review
 =============
 
-The plan was read against the specification before design work started, and each case below was worked through the plan step by step. Each row gives the failing case, how much it matters, what was changed, and the bench or row that now covers it. A row that names a pending item is not covered yet and stands in ``signoff/pending``.
+The plan was read against the specification before design work started, and each case below was worked through the plan step by step. Each row gives the failing case, how much it matters, what was changed, and the bench or row that now covers it. A row that names a pending item is not covered yet and stands in ``signoff/pending``. The first column gives the finding's number in the Design review of the ESTRAB plan (findings 1 to 13 on the plan, 14 to 20 on the whole circuit at typical), "own" marks a case found while designing, and Z1 to Z3 are the findings of the review of the matched Zener.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 12 30 24
+   :widths: 6 32 12 28 22
 
-   * - Failing case
+   * - #
+     - Failing case
      - Severity
      - Fix
      - Covered by
-   * - pfet_01v8 at L = 0.5 um needs about 1.1 V of VSG at ss, -40 C, so with the lvt pair the Zener voltage and both tails need about 1.9 V and the pairs never conduct together at 1.62 V or 1.71 V.
+   * - 1
+     - pfet_01v8 at L = 0.5 um needs about 1.1 V of VSG at ss, -40 C, so with the lvt pair the Zener voltage and both tails need about 1.9 V and the pairs never conduct together at 1.62 V or 1.71 V.
      - blocks gm rows
      - Every PMOS whose VSG sets headroom is drawn at L = 0.15 um and runs in weak inversion.
      - gm bench at every corner and at 1.62, 1.71 and 1.98 V (rows gm_flat, gm_low_supply)
-   * - A square-law Zener split leaves Ib/4 in each pair at mid-rail, so mid-rail gm is 20% to 50% low.
+   * - 2
+     - A square-law Zener split leaves Ib/4 in each pair at mid-rail, so mid-rail gm is 20% to 50% low.
      - blocks gm_flat
      - The Zener is set for Ib/2 in each pair at mid-rail in weak inversion.
      - gm bench, gm_flat
-   * - Floating class-AB control with L = 0.5 um references needs about 2.3 V at ss_cold, so the output stage loses its quiescent current at 1.62 V.
+   * - 3
+     - Floating class-AB control with L = 0.5 um references needs about 2.3 V at ss_cold, so the output stage loses its quiescent current at 1.62 V.
      - blocks gain, bandwidth and swing rows at slow corners
-     - Headroom-setting class-AB PMOS at L = 0.15 um in weak inversion. The output PMOS is 1000/0.15 at about 0.02 uA a square, and the NMOS loop sets most of the quiescent current.
-     - iq bench, output quiescent current at every corner (project row iq_output_spread, 72 uA to 143 uA); loop and swing rows at ss_cold and ss_hot
-   * - The class-AB references' density cannot set 110 uA in a realistic output device, and VSG(output) + VSG(floating) + the sink do not fit 1.62 V at ss_cold with the planned sizes.
+     - Headroom-setting class-AB PMOS at L = 0.15 um in weak inversion, and the NMOS loop sets most of the quiescent current.
+     - iq bench, output quiescent current at every corner (project row iq_output_spread, 103 uA to 210 uA in the sign-off run of 2026-12-21); loop and swing rows at ss_cold and ss_hot
+   * - own
+     - The class-AB references' density cannot set 110 uA in a realistic output device, and VSG(output) + VSG(floating) + the sink do not fit 1.62 V at ss_cold with the planned sizes.
      - blocks output stage at slow corners
      - The stack was budgeted from the simulated currents at ss_cold, 1.62 V. The floating NMOS and its reference are 0.3 um long, because barrier lowering at 0.15 um starved the output, and the output devices' gate capacitance is inside the loop bench.
      - iq bench at every corner (project row iq_output_spread); loop bench
-   * - Unity-gain bandwidth at ss_hot falls to about 4.7 MHz from 8 MHz at tt once gm flatness, high MIM capacitance and temperature are taken.
+   * - 4
+     - Unity-gain bandwidth at ss_hot falls to about 4.7 MHz from 8 MHz at tt once gm flatness, high MIM capacitance and temperature are taken.
      - risks unity_gain_bandwidth
      - Gm of 150 uS with 2.5 pF of compensation, and enough output-stage gm to keep the second pole clear.
      - loop bench at five common modes, every corner
-   * - A loop bench on the amplifier alone misses the calibration gate and input capacitance inside the follower loop, worth 6 to 18 degrees.
+   * - 5
+     - A loop bench on the amplifier alone misses the calibration gate and input capacitance inside the follower loop, worth 6 to 18 degrees.
      - risks phase_margin, step_overshoot
      - The loop bench runs the whole buffer in normal mode, broken at the INN pin.
      - loop bench; switch bench (project row switch_on_resistance)
-   * - With a long PMOS the transmission gate stops conducting between about 0.93 V and 1.27 V at ss_cold, 1.62 V.
+   * - 6
+     - With a long PMOS the transmission gate stops conducting between about 0.93 V and 1.27 V at ss_cold, 1.62 V.
      - risks step_overshoot and follower use
      - Gate PMOS at L = 0.15 um, sized for 2 kohm at the weak spot near 1.0 V; step and loop benches include 1.1 V.
      - switch bench (project row switch_on_resistance); step bench
-   * - At 1.62 V a mid-rail gm dip is both the minimum and the reference, so gm_low_supply reads about 100% however deep the dip.
+   * - 7
+     - At 1.62 V a mid-rail gm dip is both the minimum and the reference, so gm_low_supply reads about 100% however deep the dip.
      - blocks gm_low_supply as a check
      - minimum_pct is taken against the mid-rail gm of a second sweep at 1.8 V in the same deck.
      - gm bench
-   * - A halved trim MSB still trims about +-10 mV, and an nfet_01v8 pair with an lvt Zener passes gm_low_supply, so neither planted fault is caught.
+   * - 8
+     - A halved trim MSB still trims about +-10 mV, and an nfet_01v8 pair with an lvt Zener passes gm_low_supply, so neither planted fault is caught.
      - blocks the faults check
      - Trim fault wires the steered output to the opposite folding nodes; pair fault is aimed at gm_flat.
      - faults trim_reversed and pair_standard_vt in the sign-off run
-   * - DONE at cycle 99 leaves under one period against the 100-cycle limit once EN arrives just after an edge.
+   * - 9
+     - DONE at cycle 99 leaves under one period against the 100-cycle limit once EN arrives just after an edge.
      - risks cal_cycles
      - Window 0 opens at the first edge that sees EN, DONE rises at cycle 97, and EN is synchronous to the clock.
      - cal bench (cal_cycles); RTL testbench checks DONE at cycle 97
-   * - Input-referred noise is dominated by the folding sources, so larger input devices alone cannot reach 40 nV/rtHz.
+   * - 10
+     - Input-referred noise is dominated by the folding sources, so larger input devices alone cannot reach 40 nV/rtHz.
      - minor, stretch row
      - The noise budget goes to large-area, high-Vov folding sources.
      - noise bench (input_noise, stretch)
-   * - The nominal device's offset is about 0.1 mV, so a reversed or missing half step or a wrong first decision still passes calibration on the nominal device.
+   * - 11
+     - The nominal device's offset is about 0.1 mV, so a reversed or missing half step or a wrong first decision still passes calibration on the nominal device.
      - risks residual_yield
      - The cal bench also runs on three seeded mismatch samples at tt; the startup bench raises EN again with the supply up.
      - cal bench with samples (project row cal_mismatch); startup bench
-   * - VMID is 0.81 V at 1.62 V, where an nfet_01v8 StrongARM input pair barely conducts at ss_cold.
+   * - 12
+     - VMID is 0.81 V at 1.62 V, where an nfet_01v8 StrongARM input pair barely conducts at ss_cold.
      - risks cal_residual, cal_cycles
      - StrongARM input pair in nfet_01v8_lvt.
      - cal bench at ss_cold
-   * - The electronic Zener is a local loop with no bench showing it stable, and trim units steering into the PMOS-side folding nodes have little headroom.
+   * - 13
+     - The electronic Zener is a local loop with no bench showing it stable, and trim units steering into the PMOS-side folding nodes have little headroom.
      - risks step_overshoot, trim linearity
      - Zener stability is shown by the rail-to-rail step through both handovers; trim current enters the NMOS-side folding nodes.
      - step bench; trim bench (pending)
-   * - The search needs a settled amplifier 2 us after EN, but the startup row allows 10 us and nothing held 2 us.
+   * - own
+     - The search needs a settled amplifier 2 us after EN, but the startup row allows 10 us and nothing held 2 us.
      - risks the first decision at slow corners
      - A row of the project's own holds the follower within 5 mV of its input 2 us after EN rises with the supply up.
      - startup bench (project row enable_settle) at every corner
-   * - EN falling in the middle of a calibration was undefined, so a search could carry on from an amplifier that was off and raise DONE with a wrong code.
+   * - own
+     - EN falling in the middle of a calibration was undefined, so a search could carry on from an amplifier that was off and raise DONE with a wrong code.
      - risks a trim at each enable
      - Registered EN low clears DONE, CAL, FOLLOW, STROBE and the search, and every rise restarts at cycle 0 with code 32.
      - RTL testbench (aborted and repeated enable)
@@ -83,37 +100,45 @@ The first whole circuit was then run at the crossings of process, supply, temper
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 12 30 24
+   :widths: 6 32 12 28 22
 
-   * - Failing case
+   * - #
+     - Failing case
      - Severity
      - Fix
      - Covered by
-   * - At ff, 85 C, 1.62 V the output PMOS needs only about 0.3 V of VSG, so GP sat at 1.28 V under PMOS folding nodes at 1.33 V to 1.37 V. The PMOS cascodes were in triode and the gain fell to 57.7 dB.
+   * - 14
+     - At ff, 85 C, 1.62 V the output PMOS needs only about 0.3 V of VSG, so GP sat at 1.28 V under PMOS folding nodes at 1.33 V to 1.37 V. The PMOS cascodes were in triode and the gain fell to 57.7 dB.
      - blocks dc_gain
      - The output PMOS is narrower (300 um), which raises its VSG by about 0.05 V, and the folding sources and cascodes are twice as wide, so they need 0.13 V and 0.09 V. At ff_hot and 0.2 V common mode the folding source keeps 0.19 V and the cascode 0.18 V.
      - loop bench at every corner and both supply ends (dc_gain)
-   * - At ss, -40 C, 1.62 V with fast passives the phase margin was 45.4 deg and the rail-to-rail follower step overshot by 26%, because the output stage was starved while the smaller MIM capacitance raised the crossover.
+   * - 15
+     - At ss, -40 C, 1.62 V with fast passives the phase margin was 45.4 deg and the rail-to-rail follower step overshot by 26%, because the output stage was starved while the smaller MIM capacitance raised the crossover.
      - blocks phase_margin, step_overshoot
      - More NMOS class-AB reference current (3.5 uA), a narrower output NMOS for less gate capacitance, nulling resistors of about 8 kohm and 1.35 pF a side. The output devices carry 102 uA at ss_cold.
      - loop and step benches at every corner and both supply ends; iq bench (project row iq_output_spread)
-   * - The unity-gain bandwidth fell to 4.27 MHz at ss, 85 C, 1.98 V and spread over 4.3 MHz to 13.4 MHz across the corners.
+   * - 16
+     - The unity-gain bandwidth fell to 4.27 MHz at ss, 85 C, 1.98 V and spread over 4.3 MHz to 13.4 MHz across the corners.
      - blocks unity_gain_bandwidth
      - Feeding the output stage moved its pole away from the crossover, which raised the hot corners most. Input tails that rise with temperature were not used, because a delta-VGS current across res_high_po rises only about 1.5% at the hot corners, where the slow passives already raise the resistance. The tails stay fixed, so the spread is narrower but not removed: 6.6 MHz to 12.7 MHz over the five corners and both supply ends in the sign-off run of 2026-12-21, on the extracted input stage.
      - loop bench at every corner and both supply ends (unity_gain_bandwidth)
-   * - The gm deviation was 21.5% at ff, -40 C, 1.71 V and 21.4% at ss, 85 C, because the mid-rail split moved between corners and each handover dipped where a tail left saturation.
+   * - 17
+     - The gm deviation was 21.5% at ff, -40 C, 1.71 V and 21.4% at ss, 85 C, because the mid-rail split moved between corners and each handover dipped where a tail left saturation.
      - blocks gm_flat
      - The Zener devices are copies of the pair devices at the pairs' current density at the mid-rail split, so the split is a ratio of widths. An amplifier holds the Zener PMOS drain at the folding level, where the pair's drains sit, because barrier lowering at 0.15 um would otherwise move the split with common mode.
      - gm bench at every corner (gm_flat, gm_low_supply); gm row of the drawn input stage
-   * - The noise bench drove the amplifier core directly, so the normal-mode transmission gates were missing from the figure.
+   * - 18
+     - The noise bench drove the amplifier core directly, so the normal-mode transmission gates were missing from the figure.
      - minor (stretch row)
      - The noise bench runs the whole buffer in normal mode as a follower at its pins.
      - noise bench (input_noise, stretch)
-   * - The trim DAC file spelt out 225 nearly identical device lines, which no reader checks.
+   * - 19
+     - The trim DAC file spelt out 225 nearly identical device lines, which no reader checks.
      - style
      - The DAC unit is described once as a subcircuit and instantiated once for each unit, so each unit keeps its own mismatch draw.
      - netlist rule test; cal and trim benches
-   * - The swing bench's low-rail headroom of a few mV was refused at some crossings as a figure that seems to lack its prefix.
+   * - 20
+     - The swing bench's low-rail headroom of a few mV was refused at some crossings as a figure that seems to lack its prefix.
      - minor
      - The swing bench names both headroom figures in its as_printed list.
      - swing bench (swing_high, swing_low)
@@ -125,21 +150,25 @@ The new Zener is a change of architecture, so it was reviewed again against the 
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 12 30 24
+   :widths: 6 32 12 28 22
 
-   * - Failing case
+   * - #
+     - Failing case
      - Severity
      - Fix
      - Covered by
-   * - Within about 0.2 V to 0.35 V of either rail the Zener current falls under 3 uA, the gm of its sink falls about tenfold, and the drain-hold loop has negative phase margin at every corner (-74 deg at ss_cold, 0.2 V). It settles into a limit cycle of about 0.5 V on ZD, which modulates the input Gm by 4% to 5%.
+   * - Z1
+     - Within about 0.2 V to 0.35 V of either rail the Zener current falls under 3 uA, the gm of its sink falls about tenfold, and the drain-hold loop has negative phase margin at every corner (-74 deg at ss_cold, 0.2 V). It settles into a limit cycle of about 0.5 V on ZD, which modulates the input Gm by 4% to 5%.
      - blocks the stability of every feedback loop
      - A standing 6 uA from PB into ZD, and an equal copy into ZX so that the returned current is unchanged. The review bench then gave at least 42 deg at ff_hot, 0 V, and 53 deg to 75 deg at most other points.
      - zener bench (project row zener_hold_ripple) at every corner, 0.1 V to 0.3 V from either rail
-   * - The accumulation-mode PMOS capacitor of the hold loop gives 0.3 pF to 0.45 pF at mid-rail and down to 0.12 pF during the oscillation, not the 0.5 pF it was sized for.
+   * - Z2
+     - The accumulation-mode PMOS capacitor of the hold loop gives 0.3 pF to 0.45 pF at mid-rail and down to 0.12 pF during the oscillation, not the 0.5 pF it was sized for.
      - minor
      - Kept, because the standing current restores the loop's gm and the zener bench shows no sustained ringing with the capacitor as it is.
      - zener bench
-   * - With the Zener off, nothing holds ZD, and it floated to -0.13 V at ss_cold, which would forward-bias junctions to the substrate on silicon.
+   * - Z3
+     - With the Zener off, nothing holds ZD, and it floated to -0.13 V at ss_cold, which would forward-bias junctions to the substrate on silicon.
      - minor
      - The standing current holds ZD at 0.2 V to 0.3 V at every corner.
      - zener bench (ZD levels printed in its log)
