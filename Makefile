@@ -9,7 +9,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl cal sim trim signoff test crossings clean
+.PHONY: all rtl cal sim trim signoff test crossings clean logic flow flow-png
 
 all: rtl layout
 
@@ -51,6 +51,18 @@ signoff: rtl
 # each block's shortest bench at the crossings, outside CI
 crossings: rtl layout
 	$(PYTHON) crossings/run.py -j $(JOBS)
+
+# search logic bench in Icarus
+logic:
+	$(PYTHON) benches/logic.py
+
+# OpenROAD flow on the search logic
+flow:
+	$(PYTHON) flow/run.py --work build/flow
+
+# picture of the routed search logic
+flow-png:
+	$(LAYOUT_PYTHON) flow/layout_png.py --run "make flow"
 
 # the project's own tests
 test: rtl

@@ -24,17 +24,17 @@ step() {
 }
 
 rtl=$root/rtl/estrab_cal.sv
-bench=$root/rtl/estrab_cal_tb.sv
 
-# Compile and run the testbench in Icarus
-step "icarus compile" iverilog -g2012 -Wall -o "$work/tb.vvp" "$rtl" "$bench"
-echo "== icarus run: vvp -n $work/tb.vvp"
-if vvp -n "$work/tb.vvp" > "$work/tb.log" 2>&1 && grep -q '^[0-9]* passed, 0 failed$' "$work/tb.log"; then
+# Run the logic bench in Icarus against the model's cases
+echo "== logic bench: benches/logic.py"
+if "${PYTHON:-python3}" "$root/benches/logic.py" > "$work/logic.out" 2> "$work/logic.err" &&
+  grep -qx 'failures = 0' "$work/logic.out" && grep -qx 'unknown_outputs = 0' "$work/logic.out"; then
   passed=$((passed + 1))
-  echo "   passed ($(grep -E '^[0-9]+ passed' "$work/tb.log"))"
+  echo "   passed ($(grep -x 'checks = [0-9]*' "$work/logic.out"))"
 else
   failed=$((failed + 1))
-  grep -E '^FAIL|passed,|FATAL' "$work/tb.log" | tail -n 20
+  tail -n 20 "$work/logic.err"
+  cat "$work/logic.out"
   echo "   FAILED"
 fi
 

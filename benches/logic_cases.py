@@ -1,0 +1,139 @@
+# Generator of the logic bench's cases: python3 benches/logic_cases.py writes tests/cases/logic_cases.txt
+"""ESTRAB search logic cases from the model."""
+
+import argparse
+import random
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import BITS, CODES, residual, search  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "logic_cases.txt"
+SEED = 20261221
+STEP = 0.5
+TIE_MARGIN = 1e-6
+NOISE_BAND = 0.3
+
+# Per-bit steps, bit 0 first, in mV
+UNEQUAL_STEPS = {
+    "spread": [0.42, 1.07, 1.93, 4.12, 7.70, 16.60],
+    "short_msb": [0.55, 1.10, 2.30, 4.40, 8.90, 15.20],
+    "long_lsb": [0.61, 0.94, 2.05, 3.96, 8.31, 15.85],
+}
+
+
+class Case:
+    """One calibration: the offset, the comparator's threshold, its noise and the DAC's bit steps."""
+
+    def __init__(self, name, offset, steps, threshold=0.0, band=0.0, flips=0, bound=0.0):
+        # Round as the file will hold them, so that the model sees what the testbench reads
+        self.name = name
+        self.offset = float(f"{offset:.6f}")
+        self.steps = [float(f"{step:.6f}") for step in steps]
+        self.threshold = float(f"{threshold:.6f}")
+        self.band = float(f"{band:.6f}")
+        self.flips = flips
+        self.bound = float(f"{bound:.6f}")
+        self._refuse_ties()
+        self.code, self.tried = search(self.decide)
+        self.wrong = sum(1 for code in self.tried if self.flipped(code))
+
+    def margin(self, code):
+        return residual(self.offset, code, self.steps, calibrating=True) - self.threshold
+
+    def flipped(self, code):
+        return bool((self.flips >> code) & 1) and abs(self.margin(code)) < self.band
+
+    def decide(self, code):
+        """True when OUT ends below VMID, with a wrong answer where the noise flips it."""
+        return (self.margin(code) < 0) != self.flipped(code)
+
+    def _refuse_ties(self):
+        # A residual on the threshold or on the band's edge could round either way in the testbench
+        for code in range(CODES):
+            margin = self.margin(code)
+            for edge in (0.0, self.band, -self.band):
+                if abs(margin - edge) < TIE_MARGIN:
+                    raise ValueError(f"{self.name}: residual at code {code} is within {TIE_MARGIN} mV of {edge}")
+
+    def line(self):
+        steps = " ".join(f"{step:.6f}" for step in self.steps)
+        tried = " ".join(str(code) for code in self.tried)
+        return (
+            f"{self.name} {self.offset:.6f} {self.threshold:.6f} {self.band:.6f} {self.flips:016x} "
+            f"{steps} {self.bound:.6f} {self.code} {tried}"
+        )
+
+
+def linear(step):
+    return [step * (1 << bit) for bit in range(BITS)]
+
+
+def cases():
+    chosen = []
+    steps = linear(STEP)
+    random.seed(SEED)
+
+    # Both sides of every code boundary
+    for code in range(1, CODES):
+        edge = (32.5 - code) * STEP
+        chosen.append(Case(f"boundary_{code}_below", edge - 0.01, steps, bound=STEP / 2))
+        chosen.append(Case(f"boundary_{code}_above", edge + 0.01, steps, bound=STEP / 2))
+
+    # Range ends and beyond
+    chosen.append(Case("zero", 0.0, steps, bound=STEP / 2))
+    for name, offset in [("range_top", 15.749), ("range_bottom", -15.251), ("above_range", 16.0),
+                         ("below_range", -16.0), ("far_above", 40.0), ("far_below", -40.0)]:
+        chosen.append(Case(name, offset, steps, bound=STEP / 2 if abs(offset) < 15.75 else 0.0))
+
+    # Unequal steps per bit
+    for label, unequal in UNEQUAL_STEPS.items():
+        for index in range(12):
+            offset = random.uniform(-18.0, 18.0)
+            chosen.append(Case(f"steps_{label}_{index}", offset, unequal))
+        chosen.append(Case(f"steps_{label}_above", 25.0, unequal))
+        chosen.append(Case(f"steps_{label}_below", -25.0, unequal))
+
+    # Comparator thresholds away from zero
+    for index, threshold in enumerate([0.02, -0.02, 0.11, -0.11]):
+        for side in range(4):
+            offset = random.uniform(-8.0, 8.0)
+            chosen.append(Case(f"threshold_{index}_{side}", offset, steps, threshold=threshold))
+
+    # Decision noise near zero, keeping only draws where a trial lands in the band and is flipped
+    index = 0
+    draws = 0
+    while index < 24:
+        draws += 1
+        if draws > 2000:
+            raise RuntimeError("too few noisy draws flip a decision")
+        unequal = steps if index % 2 == 0 else UNEQUAL_STEPS["spread"]
+        case = Case(f"noise_{index}", random.uniform(-10.0, 10.0), unequal, band=NOISE_BAND,
+                    flips=random.getrandbits(CODES))
+        if case.wrong:
+            chosen.append(case)
+            index += 1
+    return chosen
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--output", type=Path, default=CASES)
+    arguments = parser.parse_args()
+
+    chosen = cases()
+    lines = [
+        f"# Generated by benches/logic_cases.py from the model's search (seed {SEED}); do not edit",
+        "# name offset_mv threshold_mv band_mv flips s0 s1 s2 s3 s4 s5 bound_mv code tried0 .. tried5",
+        *[case.line() for case in chosen],
+    ]
+    arguments.output.write_text("\n".join(lines) + "\n")
+    wrong = sum(1 for case in chosen if case.wrong)
+    print(f"logic_cases: wrote {len(chosen)} cases, {wrong} with wrong decisions, to {arguments.output}")
+
+
+if __name__ == "__main__":
+    main()
