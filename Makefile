@@ -52,6 +52,16 @@ signoff: rtl
 crossings: rtl layout
 	$(PYTHON) crossings/run.py -j $(JOBS)
 
+# datasheet plots and table from the last sign-off runs
+# PLOT_ARGS can point one bench at a signoff sim run, for example
+# PLOT_ARGS="--runs loop=build/signoff/estrab.sim.loop".
+.PHONY: plots datasheet
+PLOT_ARGS ?=
+plots:
+	$(PYTHON) doc/plots.py $(PLOT_ARGS)
+
+datasheet: plots
+
 # the project's own tests
 test: rtl
 	bash tests/rtl_check.sh

@@ -92,5 +92,10 @@ let residual_mv = abs(residual)*1e3
 let residual_signed_mv = residual*1e3
 echo "residual_mv = $&residual_mv"
 echo "residual_signed_mv = $&residual_signed_mv"
+
+* Keep the waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata calwave.txt v(en) v(out) v(inp) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 .endc
 .end

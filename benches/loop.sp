@@ -51,6 +51,12 @@ while k < 5
   meas ac phase_ugb find phase at=$&ugb
   let pm = 180 + phase_ugb - phase_dc
   echo "common mode $&cmk V: gain $&gain_db dB, UGB $&ugb Hz, PM $&pm deg"
+  * keep the mid-rail loop gain for the datasheet
+  if k = 2
+    set wr_singlescale
+    set wr_vecnames
+    wrdata loopgain.txt mag phase
+  end
   if gain_db < gain_worst
     let gain_worst = gain_db
   end

@@ -58,6 +58,12 @@ while k < 6
   let over_up = 100*(v_max - v_top)/(v_top - v_start)
   let over_down = 100*(v_bottom - v_min)/(v_top - v_bottom)
   echo "step $&low V to $&high V: overshoot up $&over_up %, down $&over_down %"
+  * keep the mid-rail step for the datasheet
+  if k = 2
+    set wr_singlescale
+    set wr_vecnames
+    wrdata stepwave.txt v(out)
+  end
   if over_up > worst
     let worst = over_up
   end

@@ -22,7 +22,7 @@ The input stage is a pair of complementary differential pairs (nfet_01v8_lvt and
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of 2026-12-21 (`bash .ci/run`, which runs `signoff run signoff/estrab.toml` and `signoff run signoff/estrab_input.toml`). Each is the worst over the corners that the row is judged at: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, fast passives), ss_hot (ss, 1.62 V, 85 C, slow passives), ff_cold (ff, 1.98 V, -40 C, fast passives) and ff_hot (ff, 1.62 V, 85 C, slow passives), and at both supply ends where the row sweeps them. In signoff/estrab.toml every bench that contains the input stage simulates its extracted layout (capacitance only), with the other blocks from their schematics, and `signoff` labels such runs "on the schematic". The Netlist column says which. Rows marked pending stand in `signoff/pending`.
+Every figure below comes from the CI run on a clean clone of 2026-12-21 (`bash .ci/run`, which runs `signoff run signoff/estrab.toml` and `signoff run signoff/estrab_input.toml`). Each is the worst over the corners that the row is judged at: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, fast passives), ss_hot (ss, 1.62 V, 85 C, slow passives), ff_cold (ff, 1.98 V, -40 C, fast passives) and ff_hot (ff, 1.62 V, 85 C, slow passives), and at both supply ends where the row sweeps them. In signoff/estrab.toml every bench that contains the input stage simulates its extracted layout (capacitance only), with the other blocks from their schematics, and `signoff` labels such runs "on the schematic". The Netlist column says which. Rows marked pending stand in `signoff/pending`. The datasheet, doc/datasheet.rst, gives every row with its worst figure and range, with the pins, the calibration timing and the typical curves, and `make plots` rewrites its table and pictures from the last sign-off runs.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
