@@ -64,6 +64,16 @@ flow:
 flow-png:
 	$(LAYOUT_PYTHON) flow/layout_png.py --run "make flow"
 
+# datasheet plots and table from the last sign-off runs
+# PLOT_ARGS can point one bench at a signoff sim run, for example
+# PLOT_ARGS="--runs loop=build/signoff/estrab.sim.loop".
+.PHONY: plots datasheet
+PLOT_ARGS ?=
+plots:
+	$(PYTHON) doc/plots.py $(PLOT_ARGS)
+
+datasheet: plots
+
 # the project's own tests
 test: rtl
 	bash tests/rtl_check.sh
