@@ -14,7 +14,6 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "flow" / "results" / "sky130hd" / "estrab_cal" / "base" / "6_final.gds"
 PNG = ROOT / "doc" / "estrab_cal_layout.png"
-LYP = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "sky130hd" / "sky130hd.lyp"
 CAPTION_LAYER = (255, 0)
 
 # Layers shown, lowest first
@@ -37,6 +36,10 @@ def main():
     parser.add_argument("--png", type=Path, default=PNG)
     parser.add_argument("--run", default="make flow", help="the run that made the GDS, for the caption")
     arguments = parser.parse_args()
+    if not os.environ.get("FLOW_HOME"):
+        print("layout_png: FLOW_HOME is not set, so the layer colours cannot be read", file=sys.stderr)
+        return 1
+    layer_colours = Path(os.environ["FLOW_HOME"]) / "platforms" / "sky130hd" / "sky130hd.lyp"
     if not arguments.gds.is_file():
         print(f"layout_png: {arguments.gds} is missing; run the flow first", file=sys.stderr)
         return 1
@@ -57,7 +60,7 @@ def main():
     view = lay.LayoutView()
     view.load_layout(str(copy))
     copy.unlink()
-    view.load_layer_props(str(LYP))
+    view.load_layer_props(str(layer_colours))
     for layer in view.each_layer():
         layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
     caption_props = lay.LayerPropertiesNode()
@@ -73,7 +76,7 @@ def main():
     view.set_config("text-visible", "true")
     view.set_config("text-color", "#000000")
     arguments.png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(arguments.png), 1200, 1300)
+    view.save_image(str(arguments.png), 720, 780)
     add_text_chunk(arguments.png, "Title", caption)
     print(f"wrote {arguments.png}, {arguments.png.stat().st_size // 1024} kB")
     return 0
