@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import MID_CODE, search  # noqa: E402
+from model import BITS, CODES, MID_CODE, decision_resolution, ideal_decision, residual, search  # noqa: E402
 
 DECK = ROOT / "benches" / "trim.sp"
 LATCH_DECK = ROOT / "benches" / "trim_latch.sp"
@@ -23,6 +23,7 @@ STROBE_READ = 175e-9
 STROBE_STOP = 200e-9
 WINDOW_OPEN = 1e-6
 WINDOW_END = 15e-6
+WINDOW_STEP = "100n"
 GAIN_PROBE = 0.3e-3
 
 # ngspice lines that void a sample
@@ -106,6 +107,35 @@ class Session:
         self.process.wait(timeout=60)
 
 
+def simulate(deck, folder, vdd, log_name, action, saved="out inp vmid"):
+    """Run action on one ngspice session of deck, with its log in the run folder."""
+    with open(folder / log_name, "w") as log:
+        session = Session(deck, folder, vdd, log, saved)
+        try:
+            return action(session)
+        finally:
+            session.close()
+
+
+def write_deck(source, folder):
+    """Copy a deck into the run folder with this run's models, cells and project path."""
+    text = source.read_text()
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        text = text.replace(f"${key}", os.environ[key])
+    deck = folder / source.name
+    deck.write_text(text.replace("$ROOT", str(ROOT)))
+    return deck
+
+
+def run_bench(main, name):
+    """Exit with main's status, or with 1 and the reason when a simulation or its reading fails."""
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError, TypeError, KeyError, OSError, subprocess.SubprocessError) as problem:
+        print(f"{name}: FAILED: {problem}", file=sys.stderr)
+        sys.exit(1)
+
+
 def sample_at(rows, column, moment):
     for before, after in zip(rows, rows[1:]):
         if before[0] <= moment <= after[0]:
@@ -120,7 +150,7 @@ def follower_offsets(session, code):
     vdd = session.vdd
     spacing = vdd / 2 - 0.2
     session.run(
-        f"alter vcal dc=0\nalter vcode dc={code}\n"
+        f"alter vcal dc=0\nalter vcode dc={code}\nalter vindex dc=0\n"
         f"dc vcm 0.2 {vdd - 0.2 + spacing / 10:.6f} {spacing:.6f}\n"
         "let follower_offset = v(out) - v(inp)\nwrdata follower.txt follower_offset"
     )
@@ -133,33 +163,25 @@ def follower_offsets(session, code):
     return {"mid": middle, "low": low, "high": high}
 
 
-class CalibrationOffsets:
-    """V(OUT) - V(VMID) in the follow phase with CAL high, simulated once for each code."""
-
-    def __init__(self, session):
-        self.session = session
-        self.values = {}
-
-    def __getitem__(self, code):
-        if code not in self.values:
-            progress(f"calibration offset at code {code}")
-            vdd = self.session.vdd
-            self.values[code] = self.session.value(
-                f"alter vcal dc={vdd}\nalter vcm dc={vdd / 2}\nalter vcode dc={code}\nop\n"
-                "let calibration_offset = v(out) - v(vmid)",
-                "calibration_offset",
-            )
-        return self.values[code]
-
-    def measured(self):
-        return sorted(self.values)
+def measured_steps(session):
+    """Trim step of each bit, bit 0 first, from V(OUT) - V(VMID) with CAL high at code 0 and each bit alone."""
+    vdd = session.vdd
+    session.run(
+        f"alter vcal dc={vdd}\nalter vcm dc={vdd / 2}\nalter vcode dc=0\ndc vindex 0 {BITS} 1\n"
+        "let calibration_offset = v(out) - v(vmid)\nwrdata steps.txt calibration_offset"
+    )
+    rows = session.columns("steps.txt", 2)
+    indices = [row[0] for row in rows]
+    if indices != [float(index) for index in range(BITS + 1)]:
+        raise BenchError(f"bit sweep gave indices {indices}")
+    return [row[1] - rows[0][1] for row in rows[1:]]
 
 
 def window_gain(session, code):
     """OUT - VMID at the end of the 14 us open-loop window over its value at the start."""
     session.run(
-        f"alter vcal dc={session.vdd}\nalter vcode dc={code}\n"
-        f"tran 20n {WINDOW_END}\nwrdata window.txt v(out) v(vmid)"
+        f"alter vcal dc={session.vdd}\nalter vcode dc={code}\nalter vindex dc=0\n"
+        f"tran {WINDOW_STEP} {WINDOW_END}\nwrdata window.txt v(out) v(vmid)"
     )
     rows = session.columns("window.txt", 3)
     start = sample_at(rows, 1, WINDOW_OPEN) - sample_at(rows, 2, WINDOW_OPEN)
@@ -183,17 +205,17 @@ def latch_decision(session, difference):
     return level > vdd / 2
 
 
-def latch_offset(session):
+def latch_offset(session, span=LATCH_RANGE):
     """Input difference at which the latch turns from low to high, by bisection."""
-    low, high = -LATCH_RANGE, LATCH_RANGE
+    low, high = -span, span
     while high - low > LATCH_RESOLUTION:
         middle = (low + high) / 2
         if latch_decision(session, middle):
             high = middle
         else:
             low = middle
-    if low <= -LATCH_RANGE or high >= LATCH_RANGE:
-        raise BenchError(f"latch threshold outside +-{LATCH_RANGE * 1e3:g} mV")
+    if low <= -span or high >= span:
+        raise BenchError(f"latch threshold outside +-{span * 1e3:g} mV")
     return (low + high) / 2
 
 
@@ -203,22 +225,11 @@ def main():
     progress(f"{os.environ['SIGNOFF_CORNER']} seed {os.environ['SIGNOFF_SEED']} in {folder}")
 
     # Write the sample's decks
-    decks = {}
-    for source in (DECK, LATCH_DECK):
-        text = source.read_text()
-        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            text = text.replace(f"${key}", os.environ[key])
-        decks[source] = folder / source.name
-        decks[source].write_text(text.replace("$ROOT", str(ROOT)))
+    decks = {source: write_deck(source, folder) for source in (DECK, LATCH_DECK)}
 
     # Latch offset
-    with open(folder / "trim_latch.log", "w") as log:
-        progress("latch offset")
-        session = Session(decks[LATCH_DECK], folder, vdd, log, saved="cmp")
-        try:
-            latch = latch_offset(session)
-        finally:
-            session.close()
+    progress("latch offset")
+    latch = simulate(decks[LATCH_DECK], folder, vdd, "trim_latch.log", latch_offset, saved="cmp")
 
     with open(folder / "trim.log", "w") as log:
         session = Session(decks[DECK], folder, vdd, log)
@@ -227,19 +238,23 @@ def main():
             progress("follower offset at code 32")
             before = follower_offsets(session, MID_CODE)
 
-            # Search without resolution to find a small residual for the window
-            offsets = CalibrationOffsets(session)
-            search(lambda code: offsets[code] < 0.0)
-            probe = min(offsets.measured(), key=lambda code: abs(abs(offsets[code]) - GAIN_PROBE))
+            # Trim steps
+            progress("trim steps with CAL high")
+            steps = measured_steps(session)
 
-            # Window gain
+            # Window gain at a code whose residual the model puts near the probe level
+            def distance(code):
+                return abs(abs(residual(before["mid"], code, steps, calibrating=True)) - GAIN_PROBE)
+
+            probe = min(range(CODES), key=distance)
             progress(f"open-loop window at code {probe}")
             gain = window_gain(session, probe)
-            resolution = latch / gain
+            resolution = decision_resolution(latch, gain)
 
-            # Search on this sample's own decisions
-            code, tried = search(lambda code: offsets[code] < resolution)
-            progress(f"codes tried {tried}, final code {code}")
+            # Model's search on this sample's offset, steps and resolution
+            code, tried = search(ideal_decision(before["mid"], steps, resolution))
+            remaining = residual(before["mid"], code, steps)
+            progress(f"codes tried {tried}, final code {code}, model residual {remaining * 1e3:.4f} mV")
 
             # Follower offset after trim
             progress(f"follower offset at code {code}")
@@ -247,12 +262,11 @@ def main():
         finally:
             session.close()
 
-    first, second = tried[:2]
-    step = (offsets[first] - offsets[second]) / (first - second)
     figures = {
-        "within": int(abs(after["mid"]) * 1e3 <= LIMIT_MV),
+        "within": int(abs(remaining) * 1e3 <= LIMIT_MV),
+        "model_residual_mv": remaining * 1e3,
         "code": code,
-        "step_mv": step * 1e3,
+        "step_mv": sum(steps) / (CODES - 1) * 1e3,
         "latch_offset_mv": latch * 1e3,
         "window_gain": gain,
         "resolution_uv": resolution * 1e6,
@@ -267,8 +281,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, ValueError, TypeError, KeyError, OSError, subprocess.SubprocessError) as problem:
-        print(f"trim: FAILED: {problem}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "trim")

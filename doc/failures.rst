@@ -149,3 +149,18 @@ Trim bench time on the extracted input stage
 --------------------------------------------
 
 With the drawn input stage in the sign-off configuration, a trim sample took about 75 s at ss_cold instead of 28 s on the schematic, because the extracted block has a device for each finger and every operating point of the buffer goes through gmin stepping. The latch offset alone took 34 s, because each of its six transients began with an operating point of the whole buffer. The latch is now read in a deck of its own within the same sample (its inputs are bench sources, so nothing else in the trim deck touches it), which takes 2 s, and a sample takes about 45 s. The first CI run on a clean clone was stopped after 31 minutes, in its planted faults, for this reason. Shown by ``signoff sim signoff/estrab.toml trim --corner ss_cold --samples 2 -j 2`` with and without ``--schematic`` on 2026-12-21.
+
+Latch offset at fast and cold
+-----------------------------
+
+The model bench reads the latch offset of the nominal device at every corner. It is 9 mV at tt, 5 mV at ss_cold, 3 mV at ss_hot and 1 mV at ff_hot, but 89.5 mV at ff_cold, outside the +-64 mV that the trim bench's bisection covers, so the first model run at ff_cold stopped there. It is not hysteresis of the set-reset latch: started with CMP high, the latch still decides low for every input from -120 mV to +50 mV. The cause inside the latch was not found. Through the window gain of 1218 at ff_cold it refers to 73 uV at the input, so the calibration there still ends on code 32 with 0.092 mV of residual. The model bench now bisects over +-512 mV, and the latch is unchanged. The trim bench runs at ss_cold and tt only, where the offset is inside its range. Shown by ``signoff sim signoff/estrab.toml model --corner ff_cold`` and by single strobes of the latch deck at ff_cold on 2026-12-21.
+
+Calibration transient in the model bench
+----------------------------------------
+
+The model bench first refused its calibration transient at ss_cold, because ngspice warned that dynamic gmin stepping had failed on the way to the first operating point, although true gmin stepping then converged and the transient ended on code 32 in 97.5 cycles. The bench now lets that one warning pass, and still refuses the run when the later steppings fail or the operating point falls back to a transient. Shown by ``signoff sim signoff/estrab.toml model --corner ss_cold`` on 2026-12-21.
+
+Trim steps and sample time
+--------------------------
+
+The trim bench now measures each sample's six bit steps with CAL high, from code 0 and each bit alone, in one DC sweep of an index that the deck maps to the codes 0, 1, 2, 4, 8, 16 and 32. Every point of that sweep goes through gmin stepping, because a bit jumps the output by up to 10 mV, and the sweep costs as much as seven operating points: 7.5 s against 7.3 s unloaded. A sweep of all 64 codes, whose 1-step moves mostly converge directly, took 12 s, and a sweep of codes 15 to 32 10.7 s. Raising gminfactor to 100 or 1000, itl2 to 200, and noopiter gave no gain. The window transient with a 100 ns step in place of 20 ns gives the same gain (1016 to 1054.5 on the same three samples) in about 1.5 s less. A sample therefore takes about as long as before (42 s before and 49 s after with other runs on the machine, about 21 s unloaded), against the 25 s aimed at. Shown by ``signoff sim signoff/estrab.toml trim --corner ss_cold --samples 3 -j 3`` before and after the change, and by development runs of the trim deck at ss_cold sample 1, on 2026-12-21.

@@ -1,10 +1,21 @@
 """ESTRAB model of offset and trim."""
 
+from .offset import (
+    PARAMETERS,
+    TrimModel,
+    decision_resolution,
+    pretrim_offset,
+    read_parameters,
+    trim_steps,
+    window_gain,
+    write_parameters,
+)
 from .search import BITS, search
 from .trim import (
     CODES,
     MID_CODE,
     bit_steps,
+    half_step,
     ideal_decision,
     read_table,
     residual,
@@ -16,11 +27,20 @@ __all__ = [
     "BITS",
     "CODES",
     "MID_CODE",
+    "PARAMETERS",
+    "TrimModel",
     "bit_steps",
+    "decision_resolution",
+    "half_step",
     "ideal_decision",
+    "pretrim_offset",
+    "read_parameters",
     "read_table",
     "residual",
     "search",
     "table_decision",
+    "trim_steps",
     "trim_voltage",
+    "window_gain",
+    "write_parameters",
 ]

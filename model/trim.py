@@ -30,10 +30,15 @@ def trim_voltage(code, step):
     return sum(steps[bit] * (((code >> bit) & 1) - ((MID_CODE >> bit) & 1)) for bit in range(BITS))
 
 
+def half_step(step):
+    """CAL half step, half of bit 0's step."""
+    return bit_steps(step)[0] / 2
+
+
 def residual(offset, code, step, calibrating=False):
     """Offset with a code applied; during CAL the half-step unit takes off half of bit 0's step."""
-    half_step = bit_steps(step)[0] / 2 if calibrating else 0.0
-    return offset + trim_voltage(code, step) - half_step
+    taken = half_step(step) if calibrating else 0.0
+    return offset + trim_voltage(code, step) - taken
 
 
 def ideal_decision(offset, step, resolution=0.0):
