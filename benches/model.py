@@ -23,7 +23,6 @@ CAL_DECK = BENCHES / "cal.sp"
 WINDOW = 14e-6
 INPUT_STEP = 1e-3
 CAL_MINUTES = 10
-LATCH_SPAN = 0.512
 
 # Warning after which ngspice goes on to true gmin stepping, whose failure is caught on its own
 RECOVERED = "Warning: Dynamic gmin stepping failed"
@@ -183,8 +182,8 @@ def main():
 
     # Latch offset
     progress("latch offset")
-    figures["latch_offset"] = simulate(decks[LATCH_DECK], folder, vdd, "model_latch.log",
-                                       lambda session: latch_offset(session, LATCH_SPAN), saved="cmp")
+    figures["latch_offset"] = simulate(decks[LATCH_DECK], folder, vdd, "model_latch.log", latch_offset,
+                                       saved="cmp")
 
     # Model's prediction
     figures.update(dc_gain=levels["dc_gain"], ugb=levels["ugb"], window=WINDOW)

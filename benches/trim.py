@@ -18,9 +18,11 @@ LATCH_DECK = ROOT / "benches" / "trim_latch.sp"
 LIMIT_MV = 0.6
 LATCH_RANGE = 0.064
 LATCH_RESOLUTION = 2e-3
-LATCH_STEP = "1n"
-STROBE_READ = 175e-9
-STROBE_STOP = 200e-9
+# The latch regenerates in tens of ps at ff_cold. Steps of 0.1 ns to 1 ns there gave
+# decisions against the sign of the input within +-10 mV, so every step is held to 20 ps.
+LATCH_STEP = "20p"
+STROBE_READ = 75e-9
+STROBE_STOP = 100e-9
 WINDOW_OPEN = 1e-6
 WINDOW_END = 15e-6
 WINDOW_STEP = "100n"
@@ -198,7 +200,7 @@ def latch_decision(session, difference):
     """True when one strobe with the OUT side this far above VMID sets CMP."""
     vdd = session.vdd
     level = session.value(
-        f"alter vlp dc={vdd / 2 + difference:.7f}\ntran {LATCH_STEP} {STROBE_STOP}\n"
+        f"alter vlp dc={vdd / 2 + difference:.7f}\ntran {LATCH_STEP} {STROBE_STOP} 0 {LATCH_STEP}\n"
         f"meas tran cmp_level find v(cmp) at={STROBE_READ}",
         "cmp_level",
     )
@@ -265,6 +267,7 @@ def main():
     figures = {
         "within": int(abs(remaining) * 1e3 <= LIMIT_MV),
         "model_residual_mv": remaining * 1e3,
+        "model_error_mv": abs(remaining - after["mid"]) * 1e3,
         "code": code,
         "step_mv": sum(steps) / (CODES - 1) * 1e3,
         "latch_offset_mv": latch * 1e3,

@@ -311,7 +311,30 @@ You can read the spread of the raw offset (a few mV) and of the residual after t
 Trim model
 ----------
 
-The Python model (model/) runs the same successive-approximation search as estrab_cal on a decision function that it is given. Its trim transfer is V_trim = (code - 32) x step, rising with code, where the step is either one value or six measured bit steps. During CAL the half-step unit takes off half of bit 0's step. The trim bench measures each sample's follower offset at three common modes, its trim steps, the gain of its open-loop window and its latch offset, and then applies the model's search to that sample's own decisions (the residual_yield row and the six offset reports). The model bench, which will compare the model's offset and final code with the transistors at every corner (model_offset and model_code), is not built yet.
+The Python model (model/) describes offset and trim with the figures of the blocks. Its quantities are the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Quantity
+     - Definition
+   * - Gm
+     - input-stage transconductance at VDD/2, read as current into the folding nodes
+   * - Trim step of bit k
+     - I_k / Gm, where I_k is the DAC current that bit k moves into the folding nodes
+   * - Half step
+     - half of bit 0's step, taken off while CAL is high
+   * - Pre-trim offset
+     - net current into the folding nodes at code 32 (input stage, summing stage and DAC) over Gm
+   * - Window gain
+     - 1 + A (1 - exp(-2 pi UGB T / A)), with A the DC gain and T the 14 us open-loop window
+   * - Decision resolution
+     - latch input offset over the window gain
+   * - Final code
+     - the successive-approximation search of estrab_cal on the model's decisions
+
+The model bench takes these figures from block simulations at each corner, and compares the predicted pre-trim offset and final code with the follower offset at code 32 and with a calibration transient of the whole circuit with the search logic (rows model_offset and model_code). The nominal device stays within half a step of zero at every corner, so both codes are 32 there. The trim bench therefore also holds the model to the transistors away from midscale: for each mismatch sample it measures the follower offset at three common modes, the six bit steps with CAL high, the open-loop window's gain and the latch offset, lets the model's search choose the code, and compares the model's residual with the transistors' follower offset at that code (trim_model_agreement). The residual_yield row counts the samples whose model residual is 0.6 mV or less.
 
 Layout
 ------
@@ -323,14 +346,15 @@ The input stage (estrab_input, with both pairs, their tails, the Zener and its m
 
    Drawn input stage, from ``make layout-png``.
 
-The search logic is hardened alone through the kit's OpenROAD flow on sky130hd. Its routed violations and its slack at the slow and fast Liberty corners with a 5% derate are the flow rows of the table, which are not measured yet.
+The search logic is hardened alone through the kit's OpenROAD flow on sky130hd, read with slang, at the 1 MHz clock with a 5% derate. It is timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, and its routed violations and slack are the flow rows of the table.
+
+.. figure:: estrab_cal_layout.png
+   :width: 60%
+
+   Routed search logic, from ``make flow`` and ``make flow-png``.
 
 Known limits
 ------------
 
-- The input noise at 10 kHz misses the stretch limit of 40 nV/rtHz at typical (input_noise in the table). The row gates nothing. The figure is from ``.noise`` on the amplifier as a follower.
+- The input noise at 10 kHz misses the stretch limit of 40 nV/rtHz at typical (input_noise in the table). The row gates nothing. The figure is from ``.noise`` on the buffer as a follower at its pins.
 - The offset is trimmed at VDD/2 only. At 0.2 V from either rail the residual is larger (offset_after_low and offset_after_high in the table), because each pair has its own offset and the trim corrects their mix at mid-rail.
-- The model bench (model_offset, model_code) is not built yet.
-- The search logic's self-checking bench against the model and its reset test in Icarus (logic_bench, logic_reset) are not sign-off benches yet. The RTL testbench of ``make test`` passes.
-- The OpenROAD flow on the search logic (flow_violations, flow_slack_slow, flow_slack_fast) is not built yet.
-- The planted fault in the search logic is checked against the RTL testbench only, until the logic bench exists.

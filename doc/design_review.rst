@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before design work started, and each case below was worked through the plan step by step. Each row gives the failing case, how much it matters, what was changed, and the bench or row that now covers it. A row that names a pending item is not covered yet and stands in ``signoff/pending``. The first column gives the finding's number in the Design review of the ESTRAB plan (findings 1 to 13 on the plan, 14 to 20 on the whole circuit at typical), "own" marks a case found while designing, and Z1 to Z3 are the findings of the review of the matched Zener.
+The plan was read against the specification before design work started, and each case below was worked through the plan step by step. Each row gives the failing case, how much it matters, what was changed, and the bench or row that now covers it. The first column gives the finding's number in the Design review of the ESTRAB plan (findings 1 to 13 on the plan, 14 to 20 on the whole circuit at typical), "own" marks a case found while designing, and Z1 to Z3 are the findings of the review of the matched Zener.
 
 .. list-table::
    :header-rows: 1
@@ -56,12 +56,12 @@ The plan was read against the specification before design work started, and each
      - A halved trim MSB still trims about +-10 mV, and an nfet_01v8 pair with an lvt Zener passes gm_low_supply, so neither planted fault is caught.
      - blocks the faults check
      - Trim fault wires the steered output to the opposite folding nodes; pair fault is aimed at gm_flat.
-     - faults trim_reversed and pair_standard_vt in the sign-off run
+     - faults trim_reversed (calibration_typical), trim_reversed_yield (the model's residual_yield) and pair_standard_vt (gm_flat) in the sign-off run
    * - 9
      - DONE at cycle 99 leaves under one period against the 100-cycle limit once EN arrives just after an edge.
      - risks cal_cycles
      - Window 0 opens at the first edge that sees EN, DONE rises at cycle 97, and EN is synchronous to the clock.
-     - cal bench (cal_cycles); RTL testbench checks DONE at cycle 97
+     - cal bench (cal_cycles); logic bench (logic_bench) checks DONE at cycle 97 on every case
    * - 10
      - Input-referred noise is dominated by the folding sources, so larger input devices alone cannot reach 40 nV/rtHz.
      - minor, stretch row
@@ -81,7 +81,7 @@ The plan was read against the specification before design work started, and each
      - The electronic Zener is a local loop with no bench showing it stable, and trim units steering into the PMOS-side folding nodes have little headroom.
      - risks step_overshoot, trim linearity
      - Zener stability is shown by the rail-to-rail step through both handovers; trim current enters the NMOS-side folding nodes.
-     - step bench; trim bench (pending)
+     - step bench; trim bench (residual_yield, trim_model_agreement)
    * - own
      - The search needs a settled amplifier 2 us after EN, but the startup row allows 10 us and nothing held 2 us.
      - risks the first decision at slow corners
@@ -91,7 +91,7 @@ The plan was read against the specification before design work started, and each
      - EN falling in the middle of a calibration was undefined, so a search could carry on from an amplifier that was off and raise DONE with a wrong code.
      - risks a trim at each enable
      - Registered EN low clears DONE, CAL, FOLLOW, STROBE and the search, and every rise restarts at cycle 0 with code 32.
-     - RTL testbench (aborted and repeated enable)
+     - logic bench (logic_bench and logic_reset, aborted and repeated enables)
 
 Review of the whole circuit at typical
 --------------------------------------

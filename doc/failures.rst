@@ -153,7 +153,7 @@ With the drawn input stage in the sign-off configuration, a trim sample took abo
 Latch offset at fast and cold
 -----------------------------
 
-The model bench reads the latch offset of the nominal device at every corner. It is 9 mV at tt, 5 mV at ss_cold, 3 mV at ss_hot and 1 mV at ff_hot, but 89.5 mV at ff_cold, outside the +-64 mV that the trim bench's bisection covers, so the first model run at ff_cold stopped there. It is not hysteresis of the set-reset latch: started with CMP high, the latch still decides low for every input from -120 mV to +50 mV. The cause inside the latch was not found. Through the window gain of 1218 at ff_cold it refers to 73 uV at the input, so the calibration there still ends on code 32 with 0.092 mV of residual. The model bench now bisects over +-512 mV, and the latch is unchanged. The trim bench runs at ss_cold and tt only, where the offset is inside its range. Shown by ``signoff sim signoff/estrab.toml model --corner ff_cold`` and by single strobes of the latch deck at ff_cold on 2026-12-21.
+The model bench read the latch offset of the nominal device as 9 mV at tt, 5 mV at ss_cold, 3 mV at ss_hot and 1 mV at ff_hot, but 89.5 mV at ff_cold, outside the +-64 mV that the trim bench's bisection covers. The latch was not at fault. Single strobes at ff_cold with the bench's 1 ns time step decided against the sign of the input at random within about +-10 mV, and with 100 ps to 500 ps steps they still did, because the latch regenerates in tens of ps there and the transient stepped over it. With steps of 50 ps or less, under both gear and trapezoidal integration, the threshold lies between -1.5 mV and +1.5 mV. The latch transients of the trim and model benches are now held to 20 ps steps and strobe at 20 ns instead of 120 ns to pay for it, and the model bench bisects over the trim bench's +-64 mV again. The calibration transient was not affected in its result, because the open-loop window puts hundreds of mV between OUT and VMID before every strobe. Shown by single strobes of the latch deck at ff_cold with 1 ns, 500 ps, 200 ps, 100 ps, 50 ps, 20 ps and 10 ps steps, and by ``signoff sim signoff/estrab.toml model --corner ff_cold``, on 2026-12-21.
 
 Calibration transient in the model bench
 ----------------------------------------
