@@ -21,8 +21,8 @@ LATCH_RESOLUTION = 2e-3
 # The latch regenerates in tens of ps at ff_cold. Steps of 0.1 ns to 1 ns there gave
 # decisions against the sign of the input within +-10 mV, so every step is held to 20 ps.
 LATCH_STEP = "20p"
-STROBE_READ = 75e-9
-STROBE_STOP = 100e-9
+STROBE_READ = 50e-9
+STROBE_STOP = 55e-9
 WINDOW_OPEN = 1e-6
 WINDOW_END = 15e-6
 WINDOW_STEP = "100n"

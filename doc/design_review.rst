@@ -56,7 +56,7 @@ The plan was read against the specification before design work started, and each
      - A halved trim MSB still trims about +-10 mV, and an nfet_01v8 pair with an lvt Zener passes gm_low_supply, so neither planted fault is caught.
      - blocks the faults check
      - Trim fault wires the steered output to the opposite folding nodes; pair fault is aimed at gm_flat.
-     - faults trim_reversed (calibration_typical), trim_reversed_yield (the model's residual_yield) and pair_standard_vt (gm_flat) in the sign-off run
+     - faults trim_reversed (calibration_typical), trim_reversed_yield (the model's yield figure on its first four samples at ss_cold, residual_first_samples) and pair_standard_vt (gm_flat) in the sign-off run
    * - 9
      - DONE at cycle 99 leaves under one period against the 100-cycle limit once EN arrives just after an edge.
      - risks cal_cycles

@@ -164,3 +164,14 @@ Trim steps and sample time
 --------------------------
 
 The trim bench now measures each sample's six bit steps with CAL high, from code 0 and each bit alone, in one DC sweep of an index that the deck maps to the codes 0, 1, 2, 4, 8, 16 and 32. Every point of that sweep goes through gmin stepping, because a bit jumps the output by up to 10 mV, and the sweep costs as much as seven operating points: 7.5 s against 7.3 s unloaded. A sweep of all 64 codes, whose 1-step moves mostly converge directly, took 12 s, and a sweep of codes 15 to 32 10.7 s. Raising gminfactor to 100 or 1000, itl2 to 200, and noopiter gave no gain. The window transient with a 100 ns step in place of 20 ns gives the same gain (1016 to 1054.5 on the same three samples) in about 1.5 s less. A sample therefore takes about as long as before (42 s before and 49 s after with other runs on the machine, about 21 s unloaded), against the 25 s aimed at. Shown by ``signoff sim signoff/estrab.toml trim --corner ss_cold --samples 3 -j 3`` before and after the change, and by development runs of the trim deck at ss_cold sample 1, on 2026-12-21.
+
+Operating points through gmin stepping
+--------------------------------------
+
+Every operating point of the buffer goes through dynamic gmin stepping under signoff's ngspice settings, even for a 0.1 mV move of the common mode from a converged point, and a trim sample spends about 2.3 s on each of its 13 operating points. The same holds for the bias block alone on bench sources (592 Newton iterations for four points 10 nA apart), while a single diode-connected device converges directly in 24. Taking the enable inverter's NMOS or the NB clamp out of the bias block brings the same sweep down to 140 or 52 iterations, and neither rshunt, gmin, abstol, vntol, reltol, itl2 nor pivtol changes the count, so the cause lies in how the Newton loop treats that corner of the circuit and was not found. The KLU solver halved the time of each operating point, but its gmin and source stepping failed at tt and ff_cold where the sparse solver's converge, and a sample that moved to the sparse solver after such a failure took longer than before, so KLU is not used. Shown by development runs of the trim deck and of the bias block at ss_cold sample 1 and by ``signoff sim signoff/estrab.toml trim --corner tt,ff_cold --samples 2`` on 2026-12-21.
+
+CI time and the trim fault
+--------------------------
+
+The first CI run with the model, logic and flow benches took 32 min 56 s (1976 s) on a clean clone with 8 cores: 1069 s of sign-off rows and 803 s of planted faults. ``signoff`` runs the four faults of signoff/estrab.toml side by side on two cores each, so the reversed trim DAC aimed at residual_yield reran its forty samples two at a time and set the whole fault phase. That fault is now aimed at a project row of the same model figure on the first four samples at ss_cold, which every sample must meet, and the latch transients end at 55 ns instead of 200 ns. Shown by ``CI=true bash .ci/run`` on a clean clone of commit 2288959 on 2026-12-21.
+

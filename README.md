@@ -63,7 +63,7 @@ The corner crossings that the five corners leave out (tt at -40 C and 85 C, ss w
 
 ## Running it
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice with XSPICE and d_cosim, Icarus Verilog, Verilator, Yosys with read_slang, Magic, Netgen and KLayout, Python 3 with pytest and the klayout module, and `signoff`, the machine's sign-off command, which this project relies on but does not contain. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice with XSPICE and d_cosim, Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Magic, Netgen and KLayout, Python 3 with pytest, matplotlib and the klayout module, and `signoff`, the machine's sign-off command, which this project relies on but does not contain. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`.
 
 Run the calibration transient at typical (it prints `cycles`, `code` and `residual_mv`):
 
@@ -86,9 +86,13 @@ Other targets:
 | `make sim BENCH=loop CORNER=ss_hot` | runs one bench at one corner |
 | `make trim CORNER=ss_cold SAMPLES=40` | runs the trim bench over mismatch samples |
 | `make crossings` | runs each block's shortest bench at the corner crossings and writes doc/crossings.rst |
+| `make logic` | runs the search logic's bench in Icarus against the model's cases |
+| `make flow` | runs the OpenROAD flow on the search logic into build/flow and prints its violations and slack |
+| `make flow-png` | redraws doc/estrab_cal_layout.png from that flow's GDS |
+| `make plots` | rewrites the datasheet's table and pictures from the last `signoff run` in build/signoff |
 | `make signoff` | runs the whole sign-off of signoff/estrab.toml |
 
-`.ci/run` builds everything, runs `signoff run` on every configuration in signoff/, runs `make test` and prints `signoff/pending`.
+`.ci/run` builds everything, runs `signoff run` on every configuration in signoff/, runs `make plots` and `make test`, and prints `signoff/pending`.
 
 ## Layout of the repository
 
@@ -96,10 +100,11 @@ Other targets:
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and the levels above (estrab_amp.spice, estrab.spice) |
 | layout/ | the klayout.db script that draws the input stage, and the script of its picture |
-| rtl/ | the calibration search (estrab_cal.sv) and its self-checking testbench |
-| model/ | the Python model of offset and trim, so far its successive-approximation search and trim equations |
-| benches/ | ngspice decks, one per bench of the sign-off configuration, and the trim bench's script |
+| rtl/ | the calibration search (estrab_cal.sv) |
+| model/ | the Python model of offset and trim: the trim transfer from block figures, the decision resolution, the pre-trim offset and the successive-approximation search |
+| benches/ | ngspice decks, one per bench of the sign-off configuration, the scripts of the trim and model benches, and the logic bench (testbench, case generator and script) |
+| flow/ | the OpenROAD flow script, configuration and constraints of the search logic, and the script of its picture |
 | signoff/ | the sign-off configurations (estrab.toml for the buffer, estrab_input.toml for the drawn input stage), the locked limits and the pending list |
 | crossings/ | the configuration and script of the corner crossings |
 | tests/ | the project's own tests, with cases in tests/cases and planted faults in tests/faults |
-| doc/ | design review, failure log, corner crossings and the layout picture |
+| doc/ | datasheet with its plot script and pictures, design review, failure log, corner crossings and the layout pictures |
