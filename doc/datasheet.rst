@@ -266,7 +266,7 @@ The table below is written by ``make plots`` (doc/plots.py) from the last sign-o
 
 .. include:: datasheet_table.rst
 
-The trim bench also prints each sample's trim step between its first two trial codes, which was 0.32 mV to 0.37 mV at ss_cold in the CI run of 2026-12-21, against 0.5 mV nominal. Corners outside the five (tt at -40 C and 85 C, ss with fast passives at 85 C, ff with slow passives at -40 C, and each corner at its other supply end) are covered by the corner crossings report, whose run of 2026-12-21 met every row.
+The trim bench also prints each sample's mean trim step, which was 0.31 mV to 0.37 mV at ss_cold and 0.42 mV to 0.48 mV at tt in the CI run of 2026-12-21 (commit 0876dc3), against 0.5 mV nominal. Corners outside the five (tt at -40 C and 85 C, ss with fast passives at 85 C, ff with slow passives at -40 C, and each corner at its other supply end) are covered by the corner crossings report, whose run of 2026-12-21 met every row.
 
 Typical curves
 --------------

@@ -22,11 +22,11 @@ The input stage is a pair of complementary differential pairs (nfet_01v8_lvt and
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of 2026-12-21 (`bash .ci/run`, which runs `signoff run signoff/estrab.toml` and `signoff run signoff/estrab_input.toml`). Each is the worst over the corners that the row is judged at: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, fast passives), ss_hot (ss, 1.62 V, 85 C, slow passives), ff_cold (ff, 1.98 V, -40 C, fast passives) and ff_hot (ff, 1.62 V, 85 C, slow passives), and at both supply ends where the row sweeps them. In signoff/estrab.toml every bench that contains the input stage simulates its extracted layout (capacitance only), with the other blocks from their schematics, and `signoff` labels such runs "on the schematic". The Netlist column says which. Rows marked pending stand in `signoff/pending`. The datasheet, doc/datasheet.rst, gives every row with its worst figure and range, with the pins, the calibration timing and the typical curves, and `make plots` rewrites its table and pictures from the last sign-off runs.
+Every figure below comes from the CI run on a clean clone of commit 0876dc3 on 2026-12-21 (`CI=true bash .ci/run`, which runs `signoff run signoff/estrab.toml` and `signoff run signoff/estrab_input.toml`; both verdicts were SIGNOFF PASS). Each is the worst over the corners that the row is judged at: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, fast passives), ss_hot (ss, 1.62 V, 85 C, slow passives), ff_cold (ff, 1.98 V, -40 C, fast passives) and ff_hot (ff, 1.62 V, 85 C, slow passives), and at both supply ends where the row sweeps them. In signoff/estrab.toml every bench that contains the input stage simulates its extracted layout (capacitance only), with the other blocks from their schematics, and `signoff` labels such runs "on the schematic". The Netlist column says which. The datasheet, doc/datasheet.rst, gives every row with its worst figure and range, with the pins, the calibration timing and the typical curves, and `make plots` rewrites its table and pictures from the last sign-off runs.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| residual_yield: residual offset at most 0.6 mV after calibration, by the model's search on each sample's transistor-level decisions | at least 38 of 40 (0.95) | 40 of 40 | ss_cold, 40 samples | extracted input stage | met |
+| residual_yield: residual offset at most 0.6 mV after calibration, by the model on each sample's transistor-level offset, bit steps and decision resolution | at least 38 of 40 (0.95) | 40 of 40 | ss_cold, 40 samples | extracted input stage | met |
 | offset_before_mid, _low, _high: offset before trim at VDD/2, 0.2 V, VDD - 0.2 V | reported | -4.29 to 4.75 mV, -4.56 to 5.26 mV, -3.50 to 6.09 mV | tt, 40 samples | extracted input stage | reported |
 | offset_after_mid, _low, _high: offset after trim at the same common modes | reported | -0.23 to 0.23 mV, -2.42 to 1.62 mV, -1.85 to 2.45 mV | tt, 40 samples | extracted input stage | reported |
 | gm_flat: input-stage gm deviation, 1.71 V and 1.98 V | at most 20% | 15.8% | ss_cold, 1.98 V | extracted input stage | met |
@@ -48,16 +48,24 @@ Every figure below comes from the CI run on a clean clone of 2026-12-21 (`bash .
 | cal_mismatch (project row): three seeded samples | at most 0.6 mV | 0.12 mV | tt, sample 2 | extracted input stage | met |
 | switch_on_resistance (project row): normal-mode gates over 0 V to VDD | at most 2 kohm | 1.73 kohm | ss_cold | schematic | met |
 | iq_output_spread (project row): output devices' quiescent current | 84.3 uA to 234 uA | 103 uA to 210 uA | ss_cold, ff_hot | extracted input stage | met |
-| zener_hold_ripple (project row): ripple on the Zener PMOS drain after a step near either rail | at most 1 mV | 0 mV (no sustained ringing) | every corner | extracted input stage | met |
-| model_offset, model_code: model against transistors | 0.15 mV, 1 step | not built | every corner | | pending |
-| logic_bench, logic_reset: search logic bench and reset test | 0 failures | not built as sign-off benches | tt | | pending |
-| flow_violations, flow_slack_slow, flow_slack_fast: OpenROAD flow on the search logic | 0, no negative slack | not built | tt | | pending |
+| zener_hold_ripple (project row): ripple on the Zener PMOS drain after a step near either rail | at most 1 mV | 0.0001 mV (no sustained ringing) | ff_cold | extracted input stage | met |
+| residual_first_samples (project row): the first four seeded samples at ss_cold, each within 0.6 mV | 4 of 4 | 4 of 4 | ss_cold, 4 samples | model on the extracted input stage | met |
+| trim_model_agreement (project row): model residual against the transistors' follower offset at the model's code | at most 0.15 mV | 0.019 mV | tt, sample 10 | model on the extracted input stage | met |
+| model_offset: model pre-trim offset against the transistors at code 32 | at most 0.15 mV | 0.015 mV | ff_hot | model against the extracted input stage | met |
+| model_code: model final code against the calibration transient | at most 1 step | 0 steps (32 and 32) | every corner | model against the extracted input stage | met |
+| logic_bench: failed checks of the search logic's bench (215 cases, 2429 checks) | 0 | 0 | tt | RTL in Icarus | met |
+| logic_reset: unknown outputs after reset, enables and aborts | 0 | 0 | tt | RTL in Icarus | met |
+| flow_violations: routing DRC and antenna violations | 0 | 0 | tt | RTL through the OpenROAD flow | met |
+| flow_slack_slow: worst setup or hold slack, ss, -40 C, 1.60 V Liberty, 5% derate | at least 0 ns | 0.89 ns (hold) | tt | RTL through the OpenROAD flow | met |
+| flow_slack_fast: worst setup or hold slack, ff, -40 C, 1.95 V Liberty, 5% derate | at least 0 ns | 0.21 ns (hold) | tt | RTL through the OpenROAD flow | met |
 
 The drawn input stage has a configuration of its own, signoff/estrab_input.toml, whose verdict in the same CI run was SIGNOFF PASS. Its layout, drawn by layout/estrab_input.py with each matched set in common centroid between dummies, has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and LVS matches its schematic (22 devices and 10 ports). Extraction gives 1139 fF of wiring capacitance on 13,631 um2 (192.2 um by 70.9 um). Its project row gm_flat_drawn reads 15.8% at worst (ss_cold, 1.98 V), and the planted wrong-net fault of the layout script is caught by LVS. The picture below comes from `make layout-png`.
 
 ![Drawn input stage](doc/estrab_input_layout.png)
 
-The trim bench also prints each sample's trim step between its first two trial codes, 0.32 mV to 0.37 mV at ss_cold, and its window gain, 980 to 1070, which divides the latch offset (at most 16.5 mV) to under 17 uV at the input. The search logic's own testbench (`tests/rtl_check.sh`, run by `make test`) passes its 1415 checks in Icarus, including an aborted and a repeated enable, and the RTL lints clean in Verilator and synthesises in Yosys.
+The trim bench also prints each sample's mean trim step, 0.31 mV to 0.37 mV at ss_cold and 0.42 mV to 0.48 mV at tt, and its window gain, 979 to 1066 at ss_cold, which divides the latch offset (-13 mV to 11 mV) to under 13 uV at the input. The model bench's block figures at each corner (Gm 149 uS to 221 uS, mean trim step 0.34 mV to 0.58 mV, window gain 656 to 1218) are in its run log. The search logic's bench (`make logic`, also run by `make test`) checks 215 cases that the model's search wrote into tests/cases/logic_cases.txt, and the RTL lints clean in Verilator and synthesises in Yosys. The routed logic measures 59.9 um by 59.9 um on sky130hd.
+
+![Routed search logic](doc/estrab_cal_layout.png)
 
 The corner crossings that the five corners leave out (tt at -40 C and 85 C, ss with fast passives at 85 C, ff with slow passives at -40 C, and each corner at its other supply end) are run outside CI by `make crossings`, which writes doc/crossings.rst. Its last run on 2026-12-21 met every row at every crossing, after the nulling resistors were shortened for ff with slow passives.
 
@@ -92,7 +100,7 @@ Other targets:
 | `make plots` | rewrites the datasheet's table and pictures from the last `signoff run` in build/signoff |
 | `make signoff` | runs the whole sign-off of signoff/estrab.toml |
 
-`.ci/run` builds everything, runs `signoff run` on every configuration in signoff/, runs `make plots` and `make test`, and prints `signoff/pending`.
+`.ci/run` builds everything, runs `signoff run` on every configuration in signoff/, runs `make plots` and `make test`, and prints `signoff/pending`. On a clean clone with 8 cores it took 22 min 51 s on 2026-12-21.
 
 ## Layout of the repository
 
