@@ -16,7 +16,6 @@ RTL = ROOT / "rtl" / "estrab_cal.sv"
 BENCH = ROOT / "benches" / "logic_tb.sv"
 CASES = ROOT / "tests" / "cases" / "logic_cases.txt"
 FIGURES = ("cases", "checks", "failures", "unknown_outputs")
-RUN_SECONDS = 600
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -83,7 +82,7 @@ def run_bench(work, cases, rtl):
     progress(f"running {expected} cases")
     done = subprocess.run(
         [tool("vvp"), "-n", str(image), f"+cases={cases}"],
-        capture_output=True, text=True, timeout=RUN_SECONDS,
+        capture_output=True, text=True,
     )
     log = done.stdout + done.stderr
     (work / "logic.log").write_text(log)

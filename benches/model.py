@@ -22,7 +22,6 @@ FOLLOWER_DECK = BENCHES / "trim.sp"
 CAL_DECK = BENCHES / "cal.sp"
 WINDOW = 14e-6
 INPUT_STEP = 1e-3
-CAL_MINUTES = 10
 
 # Warning after which ngspice goes on to true gmin stepping, whose failure is caught on its own
 RECOVERED = "Warning: Dynamic gmin stepping failed"
@@ -147,7 +146,6 @@ def calibration_code(deck, folder):
             stdin=subprocess.DEVNULL,
             stdout=subprocess.DEVNULL,
             stderr=subprocess.STDOUT,
-            timeout=CAL_MINUTES * 60,
             check=True,
         )
     except subprocess.CalledProcessError as problem:

@@ -106,7 +106,7 @@ class Session:
         if self.process.poll() is None:
             self.process.stdin.write("quit\n")
             self.process.stdin.flush()
-        self.process.wait(timeout=60)
+        self.process.wait()
 
 
 def simulate(deck, folder, vdd, log_name, action, saved="out inp vmid"):
@@ -207,17 +207,17 @@ def latch_decision(session, difference):
     return level > vdd / 2
 
 
-def latch_offset(session, span=LATCH_RANGE):
+def latch_offset(session):
     """Input difference at which the latch turns from low to high, by bisection."""
-    low, high = -span, span
+    low, high = -LATCH_RANGE, LATCH_RANGE
     while high - low > LATCH_RESOLUTION:
         middle = (low + high) / 2
         if latch_decision(session, middle):
             high = middle
         else:
             low = middle
-    if low <= -span or high >= span:
-        raise BenchError(f"latch threshold outside +-{span * 1e3:g} mV")
+    if low <= -LATCH_RANGE or high >= LATCH_RANGE:
+        raise BenchError(f"latch threshold outside +-{LATCH_RANGE * 1e3:g} mV")
     return (low + high) / 2
 
 

@@ -260,7 +260,7 @@ Every figure is judged at five corners unless its row names fewer:
      - 85 C
      - slow
 
-The gm, loop and step rows also run at other supplies of each corner, which the Where column gives. Worst is the figure nearest its limit (the largest magnitude for a reported row), and Range runs from the least figure to the greatest. The Netlist column says where each figure comes from. Every simulated bench uses the extracted input stage (capacitance only) with the other blocks as schematics with junction areas and wire-load estimates. The rows of the trim bench come from each mismatch sample's transistor-level figures with the model's search applied, and the logic and flow rows come from the RTL. The Status column is the verdict that ``signoff`` printed for the row, and "pending" marks a row that is still open.
+The gm, loop and step rows also run at other supplies of each corner, which the Where column gives. Worst is the figure nearest its limit as ``signoff`` printed it (a reported row has none), and Range runs from the least figure to the greatest. The Netlist column says where each figure comes from. Every simulated bench uses the extracted input stage (capacitance only) with the other blocks as schematics with junction areas and wire-load estimates. The rows of the trim bench come from each mismatch sample's transistor-level figures with the model's search applied, and the logic and flow rows come from the RTL. The Status column is the verdict that ``signoff`` printed for the row, and "pending" marks a row that is still open.
 
 The table below is written by ``make plots`` (doc/plots.py) from the last sign-off runs, and its first line names them.
 

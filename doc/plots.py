@@ -193,7 +193,7 @@ def read_values(path):
 
 
 def read_table(path):
-    """Worst figure and status of each row of a table.md, by the row's description."""
+    """Each row of a table.md by the row's description, with its figures as signoff printed them."""
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"missing file {path}")
@@ -204,9 +204,12 @@ def read_table(path):
     rows = {}
     for number, line in enumerate(lines[2:], 3):
         cells = split_cells(line)
-        if len(cells) != len(heading) or (cells[2] and not is_number(cells[2])):
+        figures = [cells[index] for index in (2, 5, 6)] if len(cells) == len(heading) else []
+        if not figures or any(figure and not is_number(figure) for figure in figures):
             raise PlotError(f"{path}:{number}: cannot read line {line!r}")
-        rows[cells[0]] = {"worst": float(cells[2]) if cells[2] else None, "status": cells[7]}
+        worst, least, greatest = (float(figure) if figure else None for figure in figures)
+        rows[cells[0]] = {"worst": worst, "unit": cells[3], "where": cells[4], "least": least,
+                          "greatest": greatest, "status": cells[7]}
     return rows
 
 
@@ -215,31 +218,6 @@ def split_cells(line):
     if not (line.startswith("|") and line.endswith("|")):
         return []
     return [cell.strip() for cell in line[1:-1].split("|")]
-
-
-# Worst and least
-
-def pick_extremes(records, minimum=None, maximum=None):
-    """Worst, least and greatest (value, where) of a row's records.
-
-    The worst is the greatest under a maximum, the least over a minimum, the one nearer
-    its bound under both, and the largest magnitude for a reported row.
-    """
-    if not records:
-        raise PlotError("no figure to pick from")
-    least = min(records, key=lambda record: record["value"])
-    greatest = max(records, key=lambda record: record["value"])
-    if maximum is not None and minimum is not None:
-        low_margin = least["value"] - minimum
-        high_margin = maximum - greatest["value"]
-        worst = least if low_margin <= high_margin else greatest
-    elif maximum is not None:
-        worst = greatest
-    elif minimum is not None:
-        worst = least
-    else:
-        worst = max(records, key=lambda record: abs(record["value"]))
-    return [(record["value"], record["where"]) for record in (worst, least, greatest)]
 
 
 # Table
@@ -306,18 +284,9 @@ def netlist_text(bench, config, build):
     return f"extracted {names}, schematic elsewhere"
 
 
-def check_worst(name, spec, worst, table_worst):
-    """Hold a one-sided row's worst figure to the one that signoff printed."""
-    if ("min" in spec) == ("max" in spec):
-        return
-    if table_worst is None or abs(worst - table_worst) > 1e-3 * max(abs(worst), abs(table_worst), 1e-12):
-        raise PlotError(f"row {name}: worst figure {worst:g} from values.csv, {table_worst} in table.md")
-
-
 def table_rows(config, build, pending):
-    """One table row a spec row of the configuration."""
+    """One table row a spec row of the configuration, with the figures that signoff printed."""
     say(f"reading the table of {build}")
-    values = read_values(Path(build) / "spec" / "values.csv")
     table = read_table(Path(build) / "spec" / "table.md")
     run = f"{config['name']}, {describe_run(build).rsplit(' of ', 1)[1]}"
     rows = []
@@ -326,24 +295,22 @@ def table_rows(config, build, pending):
         about = spec.get("about", name)
         if about not in table:
             raise PlotError(f"{build}/spec/table.md has no row {name} ({about})")
-        status = table[about]["status"]
-        records = [record for record in values if record["row"] == name]
-        row_status = status_text(status, f"{config['name']}:spec:{name}", pending)
-        unit = spec.get("unit", "")
-        if records:
-            units = {record["unit"] for record in records}
-            if units != {unit}:
-                raise PlotError(f"row {name} is in {', '.join(sorted(units))} in values.csv, in {unit!r} in its limit")
-            (worst, worst_where), (least, _), (greatest, _) = pick_extremes(records, spec.get("min"), spec.get("max"))
-            check_worst(name, spec, worst, table[about]["worst"])
-            figure = f"{number(worst)} {unit}".strip() + f" ({where_text(worst_where)})"
-            spread = number(least) if number(least) == number(greatest) else f"{number(least)} to {number(greatest)}"
-        elif status.startswith("not measured"):
+        printed = table[about]
+        status = printed["status"]
+        if printed["worst"] is None:
+            if not status.startswith("not measured"):
+                raise PlotError(f"row {name} is {status!r} in table.md but has no figure")
             figure, spread = "not measured", ""
         else:
-            raise PlotError(f"row {name} is {status!r} in table.md but has no figure in values.csv")
+            unit = printed["unit"]
+            figure = f"{number(printed['worst'])} {unit}".strip() + f" ({where_text(printed['where'])})"
+            if "min" not in spec and "max" not in spec:
+                figure = "reported"
+            least, greatest = number(printed["least"]), number(printed["greatest"])
+            spread = least if least == greatest else f"{least} to {greatest}"
         rows.append([f"``{name}``", about, limit_text(spec), figure, spread,
-                     netlist_text(spec["figure"].split(".")[0], config, build), row_status, run])
+                     netlist_text(spec["figure"].split(".")[0], config, build),
+                     status_text(status, f"{config['name']}:spec:{name}", pending), run])
     say(f"  {len(rows)} rows of {config['name']}")
     return rows
 

@@ -134,7 +134,7 @@ def measure_slack(work, cores):
     progress("timing the routed block at both corners")
     done = subprocess.run(
         ["openroad", "-no_init", "-no_splash", "-exit", str(SLACK_SCRIPT)],
-        capture_output=True, text=True, env=environment, timeout=600,
+        capture_output=True, text=True, env=environment,
     )
     (work / "slack.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:

@@ -17,9 +17,7 @@ from .trim import (
     bit_steps,
     half_step,
     ideal_decision,
-    read_table,
     residual,
-    table_decision,
     trim_voltage,
 )
 
@@ -35,10 +33,8 @@ __all__ = [
     "ideal_decision",
     "pretrim_offset",
     "read_parameters",
-    "read_table",
     "residual",
     "search",
-    "table_decision",
     "trim_steps",
     "trim_voltage",
     "window_gain",

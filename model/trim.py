@@ -2,7 +2,6 @@
 
 import math
 import numbers
-from pathlib import Path
 
 from .search import BITS
 
@@ -56,46 +55,3 @@ def _number(value, where):
     if not math.isfinite(value):
         raise ValueError(f"{where} is {value!r}, not a finite number")
     return float(value)
-
-
-def _parse(text, where):
-    try:
-        return _number(float(text), where)
-    except ValueError:
-        raise ValueError(f"{where} is {text!r}, not a number") from None
-
-
-def table_decision(offsets, resolution=0.0):
-    """Decision from one calibration-mode offset per code.
-
-    offsets[code] is V(OUT) - V(VMID) with CAL and FOLLOW high. resolution is the
-    latch's input-referred offset over the gain of the open-loop window, so OUT reads
-    below VMID when the offset is under it.
-    """
-    if isinstance(offsets, (str, bytes)) or len(offsets) != CODES:
-        raise ValueError(f"a code table holds {CODES} offsets, not {len(offsets)}")
-    values = [_number(value, f"offset at code {code}") for code, value in enumerate(offsets)]
-    threshold = _number(resolution, "decision resolution")
-
-    def decide(code):
-        return values[code] < threshold
-
-    return decide
-
-
-def read_table(path):
-    """Read a code table written as lines of 'code offset', codes 0 to 63 in order."""
-    offsets = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        if len(words) != 2:
-            raise ValueError(f"{path}:{number}: expected 'code offset', got {line!r}")
-        code = _parse(words[0], f"{path}:{number} code")
-        if code != len(offsets):
-            raise ValueError(f"{path}:{number}: code {words[0]} out of order")
-        offsets.append(_parse(words[1], f"{path}:{number} offset"))
-    if len(offsets) != CODES:
-        raise ValueError(f"{path}: {len(offsets)} codes, expected {CODES}")
-    return offsets

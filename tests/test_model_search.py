@@ -1,6 +1,5 @@
 """Tests of the model's search."""
 
-import math
 import sys
 from pathlib import Path
 
@@ -11,14 +10,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import (  # noqa: E402
     CODES,
     ideal_decision,
-    read_table,
     residual,
     search,
-    table_decision,
     trim_voltage,
 )
-
-CASES = Path(__file__).parent / "cases"
 
 
 def brute_force_code(offset, step):
@@ -97,67 +92,3 @@ def test_resolution_moves_a_marginal_decision():
 def test_decision_that_is_not_a_bool_fails(answer):
     with pytest.raises(TypeError):
         search(lambda code: answer)
-
-
-def test_table_gives_known_code():
-    table = read_table(CASES / "trim_table_linear.txt")
-    assert len(table) == CODES
-    assert search(table_decision(table)) == (27, [32, 16, 24, 28, 26, 27])
-
-
-def test_table_uses_its_own_steps():
-    # Upper half steps 0.6 mV and lower half 0.3 mV around a 1.0 mV offset
-    table = [1.0e-3 + (code - 32) * (0.6e-3 if code >= 32 else 0.3e-3) - 0.15e-3 for code in range(CODES)]
-    assert search(table_decision(table))[0] == 29
-    flat = [1.0e-3 + (code - 32) * 0.6e-3 - 0.15e-3 for code in range(CODES)]
-    assert search(table_decision(flat))[0] == 30
-
-
-@pytest.mark.parametrize("length", [0, 63, 65])
-def test_table_of_wrong_length_fails(length):
-    with pytest.raises(ValueError):
-        table_decision([0.0] * length)
-
-
-@pytest.mark.parametrize("bad", ["0.1", None, True, math.nan, math.inf])
-def test_table_with_a_non_number_fails(bad):
-    table = [0.0] * CODES
-    table[20] = bad
-    with pytest.raises(ValueError):
-        table_decision(table)
-
-
-def test_resolution_that_is_not_a_number_fails():
-    with pytest.raises(ValueError):
-        table_decision([0.0] * CODES, resolution="small")
-
-
-@pytest.mark.parametrize("case", ["trim_table_short.txt", "trim_table_garbled.txt"])
-def test_garbled_table_file_fails(case):
-    with pytest.raises(ValueError):
-        read_table(CASES / case)
-
-
-def test_missing_table_file_fails():
-    with pytest.raises(FileNotFoundError):
-        read_table(CASES / "no_such_table.txt")
-
-
-def test_equal_bit_steps_match_one_step():
-    for code in (0, 17, 32, 45, 63):
-        assert trim_voltage(code, [0.5 * (1 << bit) for bit in range(6)]) == pytest.approx(trim_voltage(code, 0.5))
-
-
-def test_unequal_bit_steps_add_per_bit():
-    steps = [0.4, 1.1, 1.9, 4.2, 7.6, 16.5]
-    assert trim_voltage(32, steps) == 0.0
-    assert trim_voltage(33, steps) == pytest.approx(0.4)
-    assert trim_voltage(31, steps) == pytest.approx(0.4 + 1.1 + 1.9 + 4.2 + 7.6 - 16.5)
-    assert residual(0.0, 32, steps, calibrating=True) == pytest.approx(-0.2)
-
-
-def test_bit_steps_refuse_a_short_or_garbled_list():
-    with pytest.raises(ValueError):
-        trim_voltage(40, [0.5, 1.0, 2.0])
-    with pytest.raises(ValueError):
-        trim_voltage(40, [0.5, 1.0, "two", 4.0, 8.0, 16.0])

@@ -18,7 +18,6 @@ from plots import (  # noqa: E402
     loop_curves,
     main,
     offsets,
-    pick_extremes,
     read_columns,
     read_table,
     read_values,
@@ -33,10 +32,6 @@ RUN = CASES / "plots_run"
 @pytest.fixture(scope="module")
 def config():
     return load_config(CASES / "plots_config.toml")
-
-
-def records(*pairs):
-    return [{"value": value, "where": where} for value, where in pairs]
 
 
 # Curves with known answers
@@ -78,52 +73,18 @@ def test_offsets_are_read_by_sample():
     assert offsets(RUN, "offset_after_mid", "tt") == {1: 0.25, 2: -0.125}
 
 
-# Worst and least, in both orders
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_under_a_maximum_is_the_greatest(order):
-    picked = pick_extremes(records((1.0, "tt"), (3.0, "ss_cold"))[::order], maximum=5)
-    assert picked == [(3.0, "ss_cold"), (1.0, "tt"), (3.0, "ss_cold")]
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_over_a_minimum_is_the_least(order):
-    picked = pick_extremes(records((1.0, "tt"), (3.0, "ss_cold"))[::order], minimum=0)
-    assert picked == [(1.0, "tt"), (1.0, "tt"), (3.0, "ss_cold")]
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_between_two_bounds_is_nearer_its_bound(order):
-    near_low = pick_extremes(records((1.0, "tt"), (8.0, "ff_hot"))[::order], minimum=0, maximum=10)
-    near_high = pick_extremes(records((3.0, "tt"), (9.5, "ff_hot"))[::order], minimum=0, maximum=10)
-    assert near_low[0] == (1.0, "tt")
-    assert near_high[0] == (9.5, "ff_hot")
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_of_a_reported_row_is_the_largest_magnitude(order):
-    picked = pick_extremes(records((-5.0, "tt sample 1"), (4.0, "tt sample 2"))[::order])
-    assert picked[0] == (-5.0, "tt sample 1")
-
+# Table
 
 def test_table_rows_name_worst_range_netlist_and_status(config):
     rows = {row[0]: row for row in table_rows(config, RUN, {"estrab:spec:model_offset"})}
     assert rows["``gm_flat``"][2:7] == ["at most 20 %", "15.75 % (ss_cold, 1.98 V)", "12.5 to 15.75",
                                        "extracted input stage, schematic elsewhere", "met"]
     assert rows["``gm_low_supply``"][3] == "84.5 % (tt, 1.62 V)"
-    assert rows["``offset_before_mid``"][2:7] == ["reported", "-2.5 mV (tt, sample 1)", "-2.5 to 1.75",
+    assert rows["``offset_before_mid``"][2:7] == ["reported", "reported", "-2.5 to 1.75",
                                                  "transistor samples with the model's search (extracted input stage)",
                                                  "reported"]
     assert rows["``model_offset``"][3:7] == ["not measured", "", "model against transistors", "not measured, pending"]
     assert rows["``gm_flat``"][7] == f"estrab, {describe_run(RUN).rsplit(' of ', 1)[1]}"
-
-
-def test_worst_that_disagrees_with_the_printed_table_fails(config, tmp_path):
-    shutil.copytree(RUN, tmp_path / "run")
-    values = tmp_path / "run" / "spec" / "values.csv"
-    values.write_text(values.read_text().replace("15.75", "15.25"))
-    with pytest.raises(PlotError, match="gm_flat"):
-        table_rows(config, tmp_path / "run", set())
 
 
 # Missing and garbled inputs
