@@ -20,12 +20,13 @@ build/rtl/estrab_cal.vvp: rtl/estrab_cal.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# drawn input stage
+# drawn blocks
+DRAWN := estrab_input
 .PHONY: layout
-layout: build/gds/estrab_input.gds
+layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/estrab_input.gds: layout/estrab_input.py
-	$(LAYOUT_PYTHON) layout/estrab_input.py
+build/gds/%.gds: layout/%.py layout/arrays.py
+	$(LAYOUT_PYTHON) layout/$*.py
 
 # picture of the drawn input stage
 .PHONY: layout-png
