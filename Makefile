@@ -28,10 +28,10 @@ layout: $(DRAWN:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/arrays.py
 	$(LAYOUT_PYTHON) layout/$*.py
 
-# picture of the drawn input stage
+# pictures of the drawn blocks
 .PHONY: layout-png
-layout-png: build/gds/estrab_input.gds
-	$(LAYOUT_PYTHON) layout/plot_layout.py
+layout-png: layout
+	for cell in $(DRAWN); do $(LAYOUT_PYTHON) layout/plot_layout.py $$cell || exit 1; done
 
 # calibration transient at one corner
 cal: rtl

@@ -1,4 +1,4 @@
-"""ESTRAB input stage layout picture"""
+"""ESTRAB layout pictures"""
 
 import os
 import struct
@@ -8,8 +8,6 @@ import zlib
 import klayout.db as db
 import klayout.lay as lay
 
-GDS = "build/gds/estrab_input.gds"
-PNG = "doc/estrab_input_layout.png"
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 # layers shown, lowest first
@@ -27,9 +25,12 @@ def add_comment(path, text):
 
 
 def main():
-    print(f"reading {GDS}")
+    cell = sys.argv[1] if len(sys.argv) > 1 else "estrab_input"
+    gds = f"build/gds/{cell}.gds"
+    png = f"doc/{cell}_layout.png"
+    print(f"reading {gds}")
     view = lay.LayoutView()
-    view.load_layout(GDS)
+    view.load_layout(gds)
     view.load_layer_props(LYP)
 
     # hide implants and markers that cover the devices
@@ -45,9 +46,11 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    view.save_image(PNG, 1600, 640)
-    add_comment(PNG, "made by layout/plot_layout.py from " + GDS)
-    print(f"wrote {PNG}, {os.path.getsize(PNG) // 1024} kB")
+    bbox = view.active_cellview().cell.dbbox()
+    height = max(240, min(1200, round(1600 * bbox.height() / bbox.width())))
+    view.save_image(png, 1600, height)
+    add_comment(png, "made by layout/plot_layout.py from " + gds)
+    print(f"wrote {png}, {os.path.getsize(png) // 1024} kB")
 
 
 if __name__ == "__main__":
