@@ -9,7 +9,8 @@ LAYERS = {
     "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "label": (68, 5), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
-    "npc": (95, 20),
+    "npc": (95, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "rpm": (86, 20), "poly_resistor": (66, 13),
 }
 
 # rule values, in um
@@ -27,6 +28,18 @@ LVTN = 0.18
 TRACK = 0.3
 TRACK_PITCH = 0.6
 LI = 0.17
+VIA3 = 0.2
+VIA3_PITCH = 0.4
+CAPM_VIA3 = 0.3
+MET4_VIA3 = 0.105
+PLATE = 0.2
+STRIP = 1.4
+SLOT = 0.19
+SLOT_LENGTH = 2.0
+SLOT_GAP = 0.52
+HEAD = 2.08
+RPM = 0.2
+RPM_WIDTH = 1.27
 
 
 def snap(value):
@@ -152,6 +165,66 @@ class Canvas:
         risers = [(net, x, ybot - 0.05) for net, x in zip(island.stripes, stripe_x)]
         risers += [(island.ring_net, x, outer[3] - 0.04) for x in ring_x]
         return outer, risers, contacts
+
+    def mim(self, x0, y0, w, l):
+        """A cap_mim_m3_1, w along x and l along y from (x0, y0); return its plates' centres on met4."""
+        box = self.box
+        x1, y1 = x0 + w, y0 + l
+        box("capm", x0, y0, x1, y1)
+
+        # place the top plate's vias inside the capm
+        columns = int((w - 2 * CAPM_VIA3 - VIA3) / VIA3_PITCH) + 1
+        rows = int((l - 2 * CAPM_VIA3 - VIA3) / VIA3_PITCH) + 1
+        left = x0 + w / 2 - ((columns - 1) * VIA3_PITCH + VIA3) / 2
+        bottom = y0 + l / 2 - ((rows - 1) * VIA3_PITCH + VIA3) / 2
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * VIA3_PITCH, bottom + row * VIA3_PITCH
+                box("via3", x, y, x + VIA3, y + VIA3)
+        right = left + (columns - 1) * VIA3_PITCH + VIA3
+        top = bottom + (rows - 1) * VIA3_PITCH + VIA3
+        # Magic extracts this plate's overlap of the met3 below as wiring in parallel with the device,
+        # which adds about 4% to the capacitance of a 26 um square.
+        box("met4", left - MET4_VIA3, bottom - MET4_VIA3, right + MET4_VIA3, top + MET4_VIA3)
+
+        # contact the bottom plate by a via3 column right of the capm
+        strip = x1 + STRIP
+        box("met3", x0 - PLATE, y0 - PLATE, strip + VIA3 / 2 + 0.16, y1 + PLATE)
+        count = int((l - VIA3) / VIA3_PITCH) + 1
+        start = y0 + l / 2 - ((count - 1) * VIA3_PITCH + VIA3) / 2
+        for k in range(count):
+            y = start + k * VIA3_PITCH
+            box("via3", strip - VIA3 / 2, y, strip + VIA3 / 2, y + VIA3)
+        end = start + (count - 1) * VIA3_PITCH + VIA3
+        box("met4", strip - VIA3 / 2 - 0.14, start - 0.24, strip + VIA3 / 2 + 0.14, end + 0.24)
+        return {"top": ((left + right) / 2, (bottom + top) / 2), "bottom": (strip, y0 + l / 2)}
+
+    def poly_resistor(self, x0, y0, w, l):
+        """A straight res_high_po, body from (x0, y0) up; return its heads' centres on li1."""
+        box = self.box
+        x1, y1 = x0 + w, y0 + l
+        # Magic takes the poly past the marker as the contact head, and wants it 2.16 um long
+        # (2.08 um here plus the 0.08 um that it takes back from the marker).
+        box("poly", x0, y0 - HEAD, x1, y1 + HEAD)
+        box("poly_resistor", x0, y0, x1, y1)
+        box("npc", x0 - 0.095, y0 - HEAD - 0.095, x1 + 0.095, y1 + HEAD + 0.095)
+        box("psdm", x0 - 0.11, y0 - HEAD - 0.11, x1 + 0.11, y1 + HEAD + 0.11)
+
+        # widen rpm to its 1.27 um minimum on narrow bodies
+        grow = max(RPM, (RPM_WIDTH - w) / 2)
+        box("rpm", x0 - grow, y0 - HEAD - RPM, x1 + grow, y1 + HEAD + RPM)
+
+        # cut the head slots, 0.08 um in from the poly edge
+        slots = int((w - 0.16 + SLOT_GAP) / (SLOT + SLOT_GAP))
+        left = x0 + w / 2 - (slots * SLOT + (slots - 1) * SLOT_GAP) / 2
+        heads = {}
+        for name, bottom in (("r0", y0 - SLOT_LENGTH), ("r1", y1)):
+            for k in range(slots):
+                x = left + k * (SLOT + SLOT_GAP)
+                box("licon", x, bottom, x + SLOT, bottom + SLOT_LENGTH)
+            box("li1", x0, bottom - 0.08, x1, bottom + SLOT_LENGTH + 0.08)
+            heads[name] = (x0 + w / 2, bottom + SLOT_LENGTH / 2)
+        return heads
 
     def write(self, path):
         os.makedirs(os.path.dirname(path), exist_ok=True)
