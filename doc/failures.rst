@@ -175,3 +175,8 @@ CI time and the trim fault
 
 The first CI run with the model, logic and flow benches took 32 min 56 s (1976 s) on a clean clone with 8 cores: 1069 s of sign-off rows and 803 s of planted faults. ``signoff`` runs the four faults of signoff/estrab.toml side by side on two cores each, so the reversed trim DAC aimed at residual_yield reran its forty samples two at a time and set the whole fault phase. That fault is now aimed at a project row of the same model figure on the first four samples at ss_cold, which every sample must meet, and the latch transients end at 55 ns instead of 200 ns. Shown by ``CI=true bash .ci/run`` on a clean clone of commit 2288959 on 2026-12-21.
 
+
+Nulling resistor width outside the kit's cells
+----------------------------------------------
+
+The nulling resistors are res_high_po at w = 1 um, a width that the kit's Magic generator refuses, because it draws res_high_po only at the characterised widths of 0.35, 0.69, 1.41, 2.85 and 5.73 um. The kit's scalable model takes any width, so the layout script draws the resistor itself. Drawn at 1 um by 24 um, it passes both DRC decks, extracts as sky130_fd_pr__res_high_po w=1 l=24 and measures 8.18 kohm at tt. If you move to a characterised width, draw 1.41 um by 34.3 um for the same 8.18 kohm. Magic then extracts sky130_fd_pr__res_high_po_1p41 l=34.3 with no w, which LVS matches against sky130_fd_pr__res_high_po w=1.41 l=34.3 in the schematic, and the simulation reaches the same model through the kit's wrapper. Shown by ``signoff run`` of a scratch configuration holding one resistor and one MIM, at tt, ss_hot and ff_cold on 2026-12-21.
