@@ -23,12 +23,4 @@ XM6 GN CASN FNR VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps
 XM7 FNL BL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM8 FNR BL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* wire estimates
-CW1 FPL VSS 10f
-CW2 FPR VSS 10f
-CW3 FNL VSS 10f
-CW4 FNR VSS 10f
-CW5 AL VSS 5f
-CW6 BL VSS 5f
-
 .ends estrab_fold

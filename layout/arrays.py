@@ -27,6 +27,8 @@ LVTN = 0.18
 TRACK = 0.3
 TRACK_PITCH = 0.6
 LI = 0.17
+VIA = 0.15
+PAD = 0.32
 
 
 def snap(value):
@@ -34,7 +36,7 @@ def snap(value):
 
 
 class Island:
-    """A finger array: stripes[i] and stripes[i+1] are the terminals of gates[i]."""
+    """A finger array: stripes[i] and stripes[i+1] are the terminals of gates[i], or a break if it is None."""
 
     def __init__(self, name, kind, width, length, stripes, gates, well=None, lvt=False):
         self.name, self.kind, self.width, self.length = name, kind, width, length
@@ -58,6 +60,16 @@ def alternate(count, source, drain, gate):
     return stripes, [gate] * count
 
 
+def broken(*pieces):
+    """Join (stripes, gates) pieces on separate diffusions; a None gate marks each break."""
+    stripes, gates = list(pieces[0][0]), list(pieces[0][1])
+    for more_stripes, more_gates in pieces[1:]:
+        gates.append(None)
+        stripes += more_stripes
+        gates += more_gates
+    return stripes, gates
+
+
 class Canvas:
     """One top cell with the kit's drawing layers."""
 
@@ -70,6 +82,12 @@ class Canvas:
     def box(self, layer, x1, y1, x2, y2):
         self.top.shapes(self.index[layer]).insert(
             db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+    def via(self, x, y):
+        """Via from met1 to met2 centred on x, y, with a pad on each metal."""
+        self.box("via", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        for layer in ("met1", "met2"):
+            self.box(layer, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
 
     def label(self, net, x, y):
         self.top.shapes(self.index["label"]).insert(db.DText(net, snap(x), snap(y)))
@@ -88,7 +106,14 @@ class Canvas:
         w, length = island.width, island.length
         ytop, ybot = y0 + w, y0
         x1 = x0 + island.span
-        box("diff", x0, ybot, x1, ytop)
+        pitch = length + STRIPE
+
+        # diffusion, split where a gate is None
+        start = 0
+        for k, gate in enumerate(island.gates + [None]):
+            if gate is None:
+                box("diff", x0 + start * pitch, ybot, x0 + k * pitch + STRIPE, ytop)
+                start = k + 1
         implant = "nsdm" if island.kind == "n" else "psdm"
         box(implant, x0 - IMPLANT, ybot - IMPLANT, x1 + IMPLANT, ytop + IMPLANT)
         if island.lvt:
@@ -106,11 +131,15 @@ class Canvas:
         for k in range(len(island.gates)):
             gx = x0 + STRIPE + k * (length + STRIPE)
             gate_x.append(gx)
-            box("poly", gx, ytop + ENDCAP, gx + length, ybot - BAR_GAP)
+            if island.gates[k] is not None:
+                box("poly", gx, ytop + ENDCAP, gx + length, ybot - BAR_GAP)
         contacts = []
         bar_top, bar_bottom = ybot - BAR_GAP, ybot - BAR_GAP - BAR
         k = 0
         while k < len(island.gates):
+            if island.gates[k] is None:
+                k += 1
+                continue
             end = k
             while end + 1 < len(island.gates) and island.gates[end + 1] == island.gates[k]:
                 end += 1
