@@ -15,19 +15,21 @@ box = canvas.box
 sources = pairs("ABBA", "VDD", {"A": "PF", "B": "PF", "D": "VDD"},
                 {"A": "FPL", "B": "FPR", "D": "VDD"}, dummy="D")
 
-# PMOS cascodes, four units each of 20 um fingers in common centroid
-# The two cascodes share no source or drain, so each group sits on its own diffusion.
+# PMOS cascodes, four units each of 20 um fingers in common centroid (ABBABAAB)
+# The two cascodes share no source or drain, so each group sits on its own diffusion. This order
+# gives both the same groups, hence the same stripes on FPL and FPR, and the mirror swaps them.
 pmos_dummy = alternate(2, "VDD", "VDD", "VDD")
-pmos_cascodes = broken(pmos_dummy,
-                       alternate(2, "FPL", "AL", "CASP"), alternate(4, "FPR", "GP", "CASP"),
-                       alternate(4, "FPL", "AL", "CASP"), alternate(4, "FPR", "GP", "CASP"),
-                       alternate(2, "FPL", "AL", "CASP"), pmos_dummy)
+left_cascode = {size: alternate(size, "FPL", "AL", "CASP") for size in (2, 4)}
+right_cascode = {size: alternate(size, "FPR", "GP", "CASP") for size in (2, 4)}
+pmos_cascodes = broken(pmos_dummy, left_cascode[2], right_cascode[4], left_cascode[2], right_cascode[2],
+                       left_cascode[4], right_cascode[2], pmos_dummy)
 
-# NMOS cascodes, two units each of 10 um fingers in common centroid
+# NMOS cascodes, two units each of 10 um fingers in common centroid, every unit on its own
+# diffusion so that FNL and FNR get the same stripes
 nmos_dummy = alternate(2, "VSS", "VSS", "VSS")
-nmos_cascodes = broken(nmos_dummy,
-                       alternate(2, "FNL", "BL", "CASN"), alternate(4, "FNR", "GN", "CASN"),
-                       alternate(2, "FNL", "BL", "CASN"), nmos_dummy)
+left_nmos = alternate(2, "FNL", "BL", "CASN")
+right_nmos = alternate(2, "FNR", "GN", "CASN")
+nmos_cascodes = broken(nmos_dummy, left_nmos, right_nmos, right_nmos, left_nmos, nmos_dummy)
 
 # folding sinks, one unit each of 10 um fingers, mirrored about their common source
 # A common-centroid pair of 20 um devices would need 5 um fingers, which fall into another bin.
@@ -48,6 +50,7 @@ PITCH = 0.6
 COLUMN = 0.7
 GAP = 0.4
 RAIL = 1.0
+RAIL_GAP = 1.2
 
 
 def hbar(net_tracks, net, x1, x2):
@@ -71,8 +74,8 @@ def ring_contact(x, y):
 def main():
     print("drawing estrab_fold")
 
-    # left channel: supply, then the left and right twin of each folding pair
-    supply_left, left_twin, right_twin = 0.6, 0.6 + COLUMN, 0.6 + 2 * COLUMN
+    # left channel: the supply column between the two twins of each folding pair
+    left_twin, supply_left, right_twin = 0.6, 0.6 + COLUMN, 0.6 + 2 * COLUMN
     ring_left = right_twin + 0.8
     core = max(isl.span for isl, _, _ in ROWS) + 2 * (RING + RING_GAP)
     axis = ring_left + core / 2
@@ -90,7 +93,8 @@ def main():
     canvas.label("VDD", 0.3, vdd_y)
 
     # place rows from the top down
-    y = vdd_y - RAIL / 2
+    # keep the rails away from the first and last tracks, which are twins
+    y = vdd_y - RAIL / 2 - RAIL_GAP
     rows = []
     for island, order, gates in ROWS:
         y -= GAP
@@ -105,7 +109,7 @@ def main():
         rows.append((island, sd_y, gate_y, risers, contacts, outer))
         print(f"  {island.name}: {len(island.gates) - island.gates.count(None)} fingers of "
               f"{island.width} um by {island.length} um")
-    vss_y = y - GAP - RAIL / 2
+    vss_y = y - RAIL_GAP - RAIL / 2
     box("met1", 0, vss_y - RAIL / 2, width, vss_y + RAIL / 2)
     canvas.label("VSS", 0.3, vss_y)
 
