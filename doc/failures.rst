@@ -175,3 +175,13 @@ CI time and the trim fault
 
 The first CI run with the model, logic and flow benches took 32 min 56 s (1976 s) on a clean clone with 8 cores: 1069 s of sign-off rows and 803 s of planted faults. ``signoff`` runs the four faults of signoff/estrab.toml side by side on two cores each, so the reversed trim DAC aimed at residual_yield reran its forty samples two at a time and set the whole fault phase. That fault is now aimed at a project row of the same model figure on the first four samples at ss_cold, which every sample must meet, and the latch transients end at 55 ns instead of 200 ns. Shown by ``CI=true bash .ci/run`` on a clean clone of commit 2288959 on 2026-12-21.
 
+
+Latch-up distance in the PMOS cascode array
+-------------------------------------------
+
+The first drawn summing stage failed Magic's LU.3 rule (P-diffusion within 15 um of an n-tap) at the centre of the PMOS cascode array, which the kit's KLayout deck does not check. The guard ring was contacted only along its sides and under the risers of VDD stripes, and the cascode array has no VDD stripe inside, so its centre lay about 16.5 um from a contacted tap. The top and bottom sides of every ring are now contacted across each break in the diffusion. Shown by ``signoff run signoff/estrab_fold.toml --only drc,lvs -j 2`` on 2026-12-21.
+
+Unequal twin capacitance in the summing stage
+---------------------------------------------
+
+The first drawn summing stage gave FPL 43.3 fF of wiring against 38.5 fF on FPR, and FNL 21.8 fF against 19.9 fF on FNR. The cascode groups were ordered ABBAABBA with each group on its own diffusion, so the A device was split into more groups and got one more source stripe than B. The supply column of the left channel also sat beside the FPL column, and the VDD rail lay 0.54 um from the FPL track. The PMOS cascodes are now ordered ABBABAAB, every NMOS cascode unit has its own diffusion, the supply column sits between the twin columns, and the rails are 1.2 um from the tracks. The twins now differ by 1.7% (FPL, FPR) and 3.5% (FNL, FNR). Shown by ``signoff extract signoff/estrab_fold.toml estrab_fold`` before and after the change on 2026-12-21.

@@ -48,7 +48,8 @@ def main():
     view.set_config("text-visible", "true")
     bbox = view.active_cellview().cell.dbbox()
     height = max(240, min(1200, round(1600 * bbox.height() / bbox.width())))
-    view.save_image(png, 1600, height)
+    width = min(1600, max(400, round(height * bbox.width() / bbox.height())))
+    view.save_image(png, width, height)
     add_comment(png, "made by layout/plot_layout.py from " + gds)
     print(f"wrote {png}, {os.path.getsize(png) // 1024} kB")
 

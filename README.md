@@ -63,6 +63,10 @@ The drawn input stage has a configuration of its own, signoff/estrab_input.toml,
 
 ![Drawn input stage](doc/estrab_input_layout.png)
 
+The summing stage is drawn too, by layout/estrab_fold.py, and has a configuration of its own, signoff/estrab_fold.toml, whose `signoff run signoff/estrab_fold.toml -j 2` on 2026-12-21 ended in SIGNOFF PASS. Its layout has zero DRC errors in both decks, matches its schematic in LVS, and measures 45.5 um by 94.6 um with 432 fF of wiring capacitance. Its project row fold_rout_drawn reads at least 7.40 Mohm of output resistance at GP and GN (ff_cold, at GN) against 5 Mohm. The benches of signoff/estrab.toml still simulate the summing stage's schematic, which no longer carries wire estimates. doc/layout.rst gives its arrangement, its twin-net capacitances and its ports.
+
+![Drawn summing stage](doc/estrab_fold_layout.png)
+
 The trim bench also prints each sample's mean trim step, 0.31 mV to 0.37 mV at ss_cold and 0.42 mV to 0.48 mV at tt, and its window gain, 979 to 1066 at ss_cold, which divides the latch offset (-13 mV to 11 mV) to under 13 uV at the input. The model bench's block figures at each corner (Gm 149 uS to 221 uS, mean trim step 0.34 mV to 0.58 mV, window gain 656 to 1218) are in its run log. The search logic's bench (`make logic`, also run by `make test`) checks 215 cases that the model's search wrote into tests/cases/logic_cases.txt, and the RTL lints clean in Verilator and synthesises in Yosys. The routed logic measures 59.9 um by 59.9 um on sky130hd.
 
 ![Routed search logic](doc/estrab_cal_layout.png)
@@ -89,8 +93,8 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the input stage into build/gds/estrab_input.gds |
-| `make layout-png` | redraws doc/estrab_input_layout.png from that GDS |
+| `make layout` | draws the input stage and the summing stage into build/gds/ |
+| `make layout-png` | redraws the picture of each drawn block in doc/ from its GDS |
 | `make sim BENCH=loop CORNER=ss_hot` | runs one bench at one corner |
 | `make trim CORNER=ss_cold SAMPLES=40` | runs the trim bench over mismatch samples |
 | `make crossings` | runs each block's shortest bench at the corner crossings and writes doc/crossings.rst |
@@ -107,12 +111,12 @@ Other targets:
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and the levels above (estrab_amp.spice, estrab.spice) |
-| layout/ | the klayout.db script that draws the input stage, and the script of its picture |
+| layout/ | the klayout.db scripts that draw the input stage and the summing stage, the finger-array module that they share, and the script of their pictures |
 | rtl/ | the calibration search (estrab_cal.sv) |
 | model/ | the Python model of offset and trim: the trim transfer from block figures, the decision resolution, the pre-trim offset and the successive-approximation search |
 | benches/ | ngspice decks, one per bench of the sign-off configuration, the scripts of the trim and model benches, and the logic bench (testbench, case generator and script) |
 | flow/ | the OpenROAD flow script, configuration and constraints of the search logic, and the script of its picture |
-| signoff/ | the sign-off configurations (estrab.toml for the buffer, estrab_input.toml for the drawn input stage), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (estrab.toml for the buffer, estrab_input.toml and estrab_fold.toml for the drawn input and summing stages), the locked limits and the pending list |
 | crossings/ | the configuration and script of the corner crossings |
 | tests/ | the project's own tests, with cases in tests/cases and planted faults in tests/faults |
-| doc/ | datasheet with its plot script and pictures, design review, failure log, corner crossings and the layout pictures |
+| doc/ | datasheet with its plot script and pictures, design review, failure log, corner crossings, layout notes and the layout pictures |
