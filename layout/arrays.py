@@ -36,7 +36,7 @@ def snap(value):
 
 
 class Island:
-    """A finger array: stripes[i] and stripes[i+1] are the terminals of gates[i], or a break if it is None."""
+    """A finger array: stripes[i] and stripes[i+1] are the terminals of gates[i] (None: a break)."""
 
     def __init__(self, name, kind, width, length, stripes, gates, well=None, lvt=False):
         self.name, self.kind, self.width, self.length = name, kind, width, length

@@ -21,8 +21,8 @@ sources = pairs("ABBA", "VDD", {"A": "PF", "B": "PF", "D": "VDD"},
 pmos_dummy = alternate(2, "VDD", "VDD", "VDD")
 left_cascode = {size: alternate(size, "FPL", "AL", "CASP") for size in (2, 4)}
 right_cascode = {size: alternate(size, "FPR", "GP", "CASP") for size in (2, 4)}
-pmos_cascodes = broken(pmos_dummy, left_cascode[2], right_cascode[4], left_cascode[2], right_cascode[2],
-                       left_cascode[4], right_cascode[2], pmos_dummy)
+pmos_cascodes = broken(pmos_dummy, left_cascode[2], right_cascode[4], left_cascode[2],
+                       right_cascode[2], left_cascode[4], right_cascode[2], pmos_dummy)
 
 # NMOS cascodes, two units each of 10 um fingers in common centroid, every unit on its own
 # diffusion so that FNL and FNR get the same stripes
@@ -54,7 +54,7 @@ RAIL_GAP = 1.2
 
 
 def hbar(net_tracks, net, x1, x2):
-    """Widen one met1 track to reach x1 and x2."""
+    """Lengthen one met1 track to reach x1 and x2."""
     track = net_tracks[net]
     track[1], track[2] = min(track[1], x1), max(track[2], x2)
 
@@ -74,7 +74,7 @@ def ring_contact(x, y):
 def main():
     print("drawing estrab_fold")
 
-    # left channel: the supply column between the two twins of each folding pair
+    # set the columns, each supply column between the two twins of a folding pair
     left_twin, supply_left, right_twin = 0.6, 0.6 + COLUMN, 0.6 + 2 * COLUMN
     ring_left = right_twin + 0.8
     core = max(isl.span for isl, _, _ in ROWS) + 2 * (RING + RING_GAP)
@@ -83,7 +83,7 @@ def main():
     supply_right = bl_column + COLUMN
     width = supply_right + 0.6
 
-    # top edge: bias stubs above the VDD rail
+    # draw the bias stubs on the top edge, above the VDD rail
     stubs = {"PF": axis - COLUMN, "CASP": axis, "CASN": axis + COLUMN}
     for net, x in stubs.items():
         box("met1", x - PAD / 2, -0.6, x + PAD / 2, 0)
@@ -113,12 +113,12 @@ def main():
     box("met1", 0, vss_y - RAIL / 2, width, vss_y + RAIL / 2)
     canvas.label("VSS", 0.3, vss_y)
 
-    # one n-well over both PMOS rows
+    # draw one n-well over both PMOS rows
     top_ring, cascode_ring = rows[0][5], rows[1][5]
     box("nwell", min(top_ring[0], cascode_ring[0]) - 0.18, cascode_ring[1] - 0.18,
         max(top_ring[2], cascode_ring[2]) + 0.18, top_ring[3] + 0.18)
 
-    # risers to the tracks above, drops to the tracks below, dummy gates onto the ring
+    # join stripes to the tracks above, gates to the tracks below and dummy gates to the ring
     tracks = []
     for island, sd_y, gate_y, risers, contacts, outer in rows:
         sd_tracks = {net: [ty, outer[0], outer[2]] for net, ty in sd_y.items()}
@@ -140,16 +140,18 @@ def main():
             track[1], track[2] = min(track[1], x), max(track[2], x)
         tracks.append((sd_tracks, gate_tracks))
 
-        # contact the ring across each break too, because Magic measures latch-up distance to contacted taps
+        # contact the ring across each break too, because Magic measures the latch-up distance
+        # to contacted taps only
         pitch = island.length + STRIPE
         for k, gate in enumerate(island.gates):
             if gate is None:
                 x = outer[0] + RING + RING_GAP + k * pitch + STRIPE + island.length / 2
                 ring_contact(x, outer[1] + (RING - CONTACT) / 2)
                 ring_contact(x, outer[3] - RING + (RING - CONTACT) / 2)
-    (sources_sd, sources_gate), (pcas_sd, pcas_gate), (ncas_sd, ncas_gate), (sinks_sd, sinks_gate) = tracks
+    (sources_sd, sources_gate), (pcas_sd, pcas_gate) = tracks[:2]
+    (ncas_sd, ncas_gate), (sinks_sd, sinks_gate) = tracks[2:]
 
-    # supplies: columns at both sides from each rail to the tracks of its rows
+    # join each rail to the supply tracks of its rows at both sides
     for x in (supply_left, supply_right):
         for sd in (sources_sd, pcas_sd):
             hbar(sd, "VDD", x, x)
@@ -160,32 +162,33 @@ def main():
         column(x, ncas_sd["VSS"][0], sinks_sd["VSS"][0])
         column(x, sinks_sd["VSS"][0], vss_y)
 
-    # folding nodes: ports on the left edge, joined to the other row by the twin columns
-    for upper, lower, net, x in ((sources_sd, pcas_sd, "FPL", left_twin), (sources_sd, pcas_sd, "FPR", right_twin),
-                                 (ncas_sd, sinks_sd, "FNL", left_twin), (ncas_sd, sinks_sd, "FNR", right_twin)):
+    # bring the folding nodes to the left edge and join their two rows
+    folding = ((sources_sd, pcas_sd, "FPL", left_twin), (sources_sd, pcas_sd, "FPR", right_twin),
+               (ncas_sd, sinks_sd, "FNL", left_twin), (ncas_sd, sinks_sd, "FNR", right_twin))
+    for upper, lower, net, x in folding:
         hbar(upper, net, 0, x)
         hbar(lower, net, x, x)
         column(x, upper[net][0], lower[net][0])
 
-    # outputs on the right edge, and the sink gates joined to BL
+    # bring the outputs to the right edge and join the sink gates to BL
     for sd, net in ((pcas_sd, "AL"), (pcas_sd, "GP"), (ncas_sd, "BL"), (ncas_sd, "GN")):
         hbar(sd, net, sd[net][1], width)
     hbar(sinks_gate, "BL", bl_column, bl_column)
     column(bl_column, ncas_sd["BL"][0], sinks_gate["BL"][0])
 
-    # bias lines from the top edge down the axis to their gate tracks
+    # run the bias lines from the top edge down the axis to their gate tracks
     for gate, net in ((sources_gate, "PF"), (pcas_gate, "CASP"), (ncas_gate, "CASN")):
         x = stubs[net]
         hbar(gate, net, x, x)
         column(x, -0.3, gate[net][0])
 
-    # met1 tracks
+    # draw the met1 tracks
     for sd, gate in tracks:
         for ty, x1, x2 in list(sd.values()) + list(gate.values()):
             box("met1", x1 - PAD / 2 if x1 > 0 else 0, ty - PAD / 2,
                 x2 + PAD / 2 if x2 < width else width, ty + PAD / 2)
 
-    # port labels on the edges
+    # label the ports on the edges
     for sd, net in ((sources_sd, "FPL"), (sources_sd, "FPR"), (ncas_sd, "FNL"), (ncas_sd, "FNR")):
         canvas.label(net, 0.2, sd[net][0])
     for sd, net in ((pcas_sd, "AL"), (pcas_sd, "GP"), (ncas_sd, "BL"), (ncas_sd, "GN")):
