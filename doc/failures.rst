@@ -180,3 +180,13 @@ Nulling resistor width outside the kit's cells
 ----------------------------------------------
 
 The nulling resistors are res_high_po at w = 1 um, a width that the kit's Magic generator refuses, because it draws res_high_po only at the characterised widths of 0.35, 0.69, 1.41, 2.85 and 5.73 um. The kit's scalable model takes any width, so the layout script draws the resistor itself. Drawn at 1 um by 24 um, it passes both DRC decks, extracts as sky130_fd_pr__res_high_po w=1 l=24 and measures 8.18 kohm at tt. If you move to a characterised width, draw 1.41 um by 34.3 um for the same 8.18 kohm. Magic then extracts sky130_fd_pr__res_high_po_1p41 l=34.3 with no w, which LVS matches against sky130_fd_pr__res_high_po w=1.41 l=34.3 in the schematic, and the simulation reaches the same model through the kit's wrapper. Shown by ``signoff run`` of a scratch configuration holding one resistor and one MIM, at tt, ss_hot and ff_cold on 2026-12-21.
+
+Latch-up distance in the PMOS cascode array
+-------------------------------------------
+
+The first drawn summing stage failed Magic's LU.3 rule (P-diffusion within 15 um of an n-tap) at the centre of the PMOS cascode array, which the kit's KLayout deck does not check. The guard ring was contacted only along its sides and under the risers of VDD stripes, and the cascode array has no VDD stripe inside, so its centre lay about 16.5 um from a contacted tap. The top and bottom sides of every ring are now contacted across each break in the diffusion. Shown by ``signoff run signoff/estrab_fold.toml --only drc,lvs -j 2`` on 2026-12-21.
+
+Unequal twin capacitance in the summing stage
+---------------------------------------------
+
+The first drawn summing stage gave FPL 43.3 fF of wiring against 38.5 fF on FPR, and FNL 21.8 fF against 19.9 fF on FNR. The cascode groups were ordered ABBAABBA with each group on its own diffusion, so the A device was split into more groups and got one more source stripe than B. The supply column of the left channel also sat beside the FPL column, and the VDD rail lay 0.54 um from the FPL track. The PMOS cascodes are now ordered ABBABAAB, every NMOS cascode unit has its own diffusion, the supply column sits between the twin columns, and the rails are 1.2 um from the tracks. The twins now differ by 1.7% (FPL, FPR) and 3.5% (FNL, FNR). Shown by ``signoff extract signoff/estrab_fold.toml estrab_fold`` before and after the change on 2026-12-21.
