@@ -49,11 +49,4 @@ XM15 PF EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XM16 CASP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM17 CASN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire estimates
-CW1 NB VSS 20f
-CW2 PB VSS 15f
-CW3 PF VSS 15f
-CW4 CASP VSS 10f
-CW5 CASN VSS 10f
-
 .ends estrab_bias

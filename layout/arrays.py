@@ -51,11 +51,24 @@ def snap(value):
 class Island:
     """A finger array: stripes[i] and stripes[i+1] are the terminals of gates[i] (None: a break)."""
 
-    def __init__(self, name, kind, width, length, stripes, gates, well=None, lvt=False):
+    def __init__(self, name, kind, width, length, stripes, gates, well=None, lvt=False,
+                 widths=None, lengths=None):
         self.name, self.kind, self.width, self.length = name, kind, width, length
         self.stripes, self.gates, self.well, self.lvt = stripes, gates, well, lvt
         self.ring_net = well if kind == "p" else "VSS"
-        self.span = len(gates) * (length + STRIPE) + STRIPE
+
+        # per-finger sizes, where lengths[k] of a break is the gap between its diffusions
+        self.widths = [width if w is None else w for w in widths] if widths else [width] * len(gates)
+        self.lengths = [length if l is None else l for l in lengths] if lengths else [length] * len(gates)
+        if widths:
+            self.width = max(w for w, gate in zip(self.widths, gates) if gate is not None)
+        if lengths:
+            self.offsets = [0.0]
+            for gate_length in self.lengths:
+                self.offsets.append(self.offsets[-1] + gate_length + STRIPE)
+        else:
+            self.offsets = [k * (length + STRIPE) for k in range(len(gates) + 1)]
+        self.span = self.offsets[-1] + STRIPE
 
 
 def pairs(sequence, source, gate_of, drain_of, dummy=None):
@@ -113,19 +126,40 @@ class Canvas:
             y = start + k * CONTACT_PITCH
             self.box("licon", x - CONTACT / 2, y, x + CONTACT / 2, y + CONTACT)
 
+    def hop(self, x, y, track_y):
+        """Li1 from a terminal at y to a met1 track at track_y, with its mcon."""
+        self.box("li1", x - LI / 2, min(y, track_y - 0.085), x + LI / 2, max(y, track_y + 0.085))
+        self.box("mcon", x - CONTACT / 2, track_y - CONTACT / 2, x + CONTACT / 2, track_y + CONTACT / 2)
+
+    def ring_contact(self, x, y):
+        """Licon onto a guard ring with its li1 pad, y being the licon's lower edge."""
+        self.box("licon", x - CONTACT / 2, y, x + CONTACT / 2, y + CONTACT)
+        self.box("li1", x - 0.145, y - 0.08, x + 0.145, y + CONTACT + 0.08)
+
+    def ring_tie(self, x, top, outer):
+        """Join a gate contact whose li1 ends at top to the ring side below it."""
+        licon_y = outer[1] + (RING - CONTACT) / 2
+        self.box("li1", x - LI / 2, licon_y - 0.08, x + LI / 2, top)
+        self.box("licon", x - CONTACT / 2, licon_y, x + CONTACT / 2, licon_y + CONTACT)
+
     def island(self, island, x0, y0):
         """Draw one finger array with its ring; return its ring box, stripe risers and gate contacts."""
         box = self.box
-        w, length = island.width, island.length
+        w = island.width
         ytop, ybot = y0 + w, y0
         x1 = x0 + island.span
-        pitch = length + STRIPE
+        offsets, lengths = island.offsets, island.lengths
 
-        # diffusion, split where a gate is None
+        # diffusion, split where a gate is None, each piece as wide as its fingers
         start = 0
+        tops = []
         for k, gate in enumerate(island.gates + [None]):
             if gate is None:
-                box("diff", x0 + start * pitch, ybot, x0 + k * pitch + STRIPE, ytop)
+                piece = [island.widths[j] for j in range(start, k)] or [w]
+                if len(set(piece)) > 1:
+                    raise ValueError(f"{island.name}: fingers of one diffusion differ in width")
+                box("diff", x0 + offsets[start], ybot, x0 + offsets[k] + STRIPE, ybot + piece[0])
+                tops += [ybot + piece[0]] * (k + 1 - start)
                 start = k + 1
         implant = "nsdm" if island.kind == "n" else "psdm"
         box(implant, x0 - IMPLANT, ybot - IMPLANT, x1 + IMPLANT, ytop + IMPLANT)
@@ -135,17 +169,17 @@ class Canvas:
         # source and drain stripes
         stripe_x = []
         for k in range(len(island.stripes)):
-            x = x0 + k * (length + STRIPE) + STRIPE / 2
+            x = x0 + offsets[k] + STRIPE / 2
             stripe_x.append(x)
-            self.contacts_along(x, ybot + 0.06, ytop - 0.06)
+            self.contacts_along(x, ybot + 0.06, tops[k] - 0.06)
 
         # gates and their bars
         gate_x = []
         for k in range(len(island.gates)):
-            gx = x0 + STRIPE + k * (length + STRIPE)
+            gx = x0 + STRIPE + offsets[k]
             gate_x.append(gx)
             if island.gates[k] is not None:
-                box("poly", gx, ytop + ENDCAP, gx + length, ybot - BAR_GAP)
+                box("poly", gx, tops[k] + ENDCAP, gx + lengths[k], ybot - BAR_GAP)
         contacts = []
         bar_top, bar_bottom = ybot - BAR_GAP, ybot - BAR_GAP - BAR
         k = 0
@@ -156,7 +190,7 @@ class Canvas:
             end = k
             while end + 1 < len(island.gates) and island.gates[end + 1] == island.gates[k]:
                 end += 1
-            left, right = gate_x[k], gate_x[end] + length
+            left, right = gate_x[k], gate_x[end] + lengths[end]
             if right - left < CONTACT + 0.1:
                 left, right = (left + right) / 2 - 0.135, (left + right) / 2 + 0.135
             box("poly", left, bar_top, right, bar_bottom)

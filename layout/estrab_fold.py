@@ -2,7 +2,7 @@
 
 import sys
 
-from arrays import CONTACT, ENDCAP, LI, PAD, RING, RING_GAP, STRIPE, Canvas, Island, alternate, broken, pairs
+from arrays import CONTACT, ENDCAP, PAD, RING, RING_GAP, STRIPE, Canvas, Island, alternate, broken, pairs
 
 GDS = "build/gds/estrab_fold.gds"
 canvas = Canvas("estrab_fold")
@@ -65,12 +65,6 @@ def column(x, y1, y2):
     canvas.via(x, y2)
 
 
-def ring_contact(x, y):
-    """Licon onto a guard ring with its li1 pad, y being the licon's lower edge."""
-    box("licon", x - CONTACT / 2, y, x + CONTACT / 2, y + CONTACT)
-    box("li1", x - 0.145, y - 0.08, x + 0.145, y + CONTACT + 0.08)
-
-
 def main():
     print("drawing estrab_fold")
 
@@ -124,18 +118,13 @@ def main():
         sd_tracks = {net: [ty, outer[0], outer[2]] for net, ty in sd_y.items()}
         gate_tracks = {}
         for net, x, bottom in risers:
-            ty = sd_y[net]
-            box("li1", x - LI / 2, bottom, x + LI / 2, ty + 0.085)
-            box("mcon", x - CONTACT / 2, ty - CONTACT / 2, x + CONTACT / 2, ty + CONTACT / 2)
+            canvas.hop(x, bottom, sd_y[net])
         for net, x, top in contacts:
             if net == island.ring_net:
-                licon_y = outer[1] + (RING - CONTACT) / 2
-                box("li1", x - LI / 2, licon_y - 0.08, x + LI / 2, top)
-                box("licon", x - CONTACT / 2, licon_y, x + CONTACT / 2, licon_y + CONTACT)
+                canvas.ring_tie(x, top, outer)
                 continue
             ty = gate_y[net]
-            box("li1", x - LI / 2, ty - 0.085, x + LI / 2, top)
-            box("mcon", x - CONTACT / 2, ty - CONTACT / 2, x + CONTACT / 2, ty + CONTACT / 2)
+            canvas.hop(x, top, ty)
             track = gate_tracks.setdefault(net, [ty, x, x])
             track[1], track[2] = min(track[1], x), max(track[2], x)
         tracks.append((sd_tracks, gate_tracks))
@@ -146,8 +135,8 @@ def main():
         for k, gate in enumerate(island.gates):
             if gate is None:
                 x = outer[0] + RING + RING_GAP + k * pitch + STRIPE + island.length / 2
-                ring_contact(x, outer[1] + (RING - CONTACT) / 2)
-                ring_contact(x, outer[3] - RING + (RING - CONTACT) / 2)
+                canvas.ring_contact(x, outer[1] + (RING - CONTACT) / 2)
+                canvas.ring_contact(x, outer[3] - RING + (RING - CONTACT) / 2)
     (sources_sd, sources_gate), (pcas_sd, pcas_gate) = tracks[:2]
     (ncas_sd, ncas_gate), (sinks_sd, sinks_gate) = tracks[2:]
 
