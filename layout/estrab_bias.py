@@ -135,23 +135,27 @@ TIES = {"mirror": "IBIAS"}
 FOLD = 25.6
 TOP = {"IBIAS": 4.6, "EN": 76.6, "ITRIM": 12.6}
 BOTTOM = {"NB": 6.6, "PB": 24.9, "PF": FOLD + 22.4, "CASP": FOLD + 23.1, "CASN": FOLD + 23.8,
-          "IREFP": 73.1, "IREFN": 73.8, "EN": 76.6, "ENB": 77.3}
+          "IREFP": 72.4, "IREFN": 74.5, "EN": 76.6, "ENB": 77.3}
 
-# met2 columns: net, x, and the channels (or edges) whose tracks of that net it joins
+# met2 columns: net, x, and the channels, rails or edges whose tracks of that net it joins
+# The summing stage's three lines come down 2.1 um apart with a supply column between each two,
+# and meet their ports by short met1 jogs under the VSS rail.
 COLUMNS = [
     ("NB", BOTTOM["NB"], ["n.above", "n.below", "bottom"]),
     ("IBIAS", TOP["IBIAS"], ["top", "n.above", "n.below"]),
     ("ITRIM", TOP["ITRIM"], ["top", "n.above"]),
     ("PB", BOTTOM["PB"], ["p.above", "p.below", "n.above", "bottom"]),
-    ("PF", BOTTOM["PF"], ["p.above", "p.below", "n.above", "bottom"]),
+    ("PF", FOLD + 21.0, ["p.above", "p.below", "n.above", "bottom"]),
     ("CASP", BOTTOM["CASP"], ["p.above", "p.below", "n.above", "bottom"]),
-    ("CASN", BOTTOM["CASN"], ["p.above", "n.above", "bottom"]),
+    ("CASN", FOLD + 25.2, ["p.above", "n.above", "bottom"]),
     ("CASN", 52.6, ["n.above", "n.below"]),
     ("IREFP", BOTTOM["IREFP"], ["n.above", "bottom"]),
     ("IREFN", BOTTOM["IREFN"], ["p.above", "bottom"]),
     ("EN", BOTTOM["EN"], ["top", "p.below", "n.below", "bottom"]),
     ("ENB", BOTTOM["ENB"], ["p.above", "n.above", "n.below", "bottom"]),
 ]
+for x in (FOLD + 22.05, FOLD + 24.15, (BOTTOM["IREFP"] + BOTTOM["IREFN"]) / 2):
+    COLUMNS += [("VDD", x, ["vdd", "p.above", "p.below"]), ("VSS", x, ["n.above", "n.below", "vss"])]
 
 PITCH = 0.6
 GAP = 0.4
@@ -159,6 +163,12 @@ RAIL = 1.0
 RAIL_GAP = 1.0
 STUB = 0.6
 EDGE = 0.6
+
+
+def stripe_width(isl, number):
+    if number < len(isl.gates) and isl.gates[number] is not None:
+        return isl.widths[number]
+    return isl.widths[number - 1]
 
 
 def levels(channel, start, step):
@@ -191,7 +201,7 @@ def main():
         for isl, x in row["islands"]:
             outer, risers, contacts = canvas.island(isl, x + RING + RING_GAP, diff_bottom)
             outers.append(outer)
-            drawn.append((name, row, isl, outer, risers, contacts, above, diff_bottom))
+            drawn.append((name, row, isl, outer, risers, contacts, above, diff_bottom, diff_bottom + tallest))
             fingers = len(isl.gates) - isl.gates.count(None)
             print(f"  {isl.name}: {fingers} fingers, {outer[2] - outer[0]:.1f} um wide")
         y = min(o[1] for o in outers) - 0.2
@@ -217,14 +227,24 @@ def main():
         track[2] = x if track[2] is None else max(track[2], x)
 
     # join stripes to the tracks above and gates to the tracks below
-    for name, row, isl, outer, risers, contacts, above, diff_bottom in drawn:
+    for name, row, isl, outer, risers, contacts, above, diff_bottom, row_top in drawn:
         tied = TIES.get(isl.name)
-        for net, x, bottom in risers:
+        for number, (net, x, bottom) in enumerate(risers):
             if net == tied:
                 continue
             k, ty = nearest(row["above"], above, net)
-            canvas.hop(x, bottom, ty)
             reach((f"{name}.above", k, net), x)
+
+            # strap a short stripe or ring on met1 up to the row's tallest fingers
+            top = diff_bottom + stripe_width(isl, number) if number < len(isl.stripes) else outer[3]
+            if row_top - top > 2.0:
+                low, high = top + 0.1, row_top + 0.2
+                canvas.hop(x, bottom, low)
+                canvas.hop(x, ty, high)
+                canvas.hop(x, high, ty)
+                box("met1", x - 0.115, low - 0.145, x + 0.115, high + 0.145)
+                continue
+            canvas.hop(x, bottom, ty)
         below = levels(row["below"], outer[1] - 0.2, -1)
         for net, x, top in contacts:
             if net == isl.ring_net:
@@ -278,9 +298,14 @@ def main():
                 canvas.label(net, x, -0.15)
                 ys.append(-STUB / 2)
             elif join_name == "bottom":
-                box("met1", x - PAD / 2, bottom_y, x + PAD / 2, bottom_y + STUB)
-                canvas.label(net, x, bottom_y + 0.15)
+                port = BOTTOM[net]
+                box("met1", port - PAD / 2, bottom_y, port + PAD / 2, bottom_y + STUB)
+                box("met1", min(x, port) - PAD / 2, bottom_y + STUB / 2 - PAD / 2,
+                    max(x, port) + PAD / 2, bottom_y + STUB / 2 + PAD / 2)
+                canvas.label(net, port, bottom_y + 0.15)
                 ys.append(bottom_y + STUB / 2)
+            elif join_name in ("vdd", "vss"):
+                ys.append(vdd_y if join_name == "vdd" else vss_y)
             else:
                 keys = [key for key in tracks if key[0] == join_name and key[2] == net]
                 if not keys:
