@@ -190,3 +190,13 @@ Unequal twin capacitance in the summing stage
 ---------------------------------------------
 
 The first drawn summing stage gave FPL 43.3 fF of wiring against 38.5 fF on FPR, and FNL 21.8 fF against 19.9 fF on FNR. The cascode groups were ordered ABBAABBA with each group on its own diffusion, so the A device was split into more groups and got one more source stripe than B. The supply column of the left channel also sat beside the FPL column, and the VDD rail lay 0.54 um from the FPL track. The PMOS cascodes are now ordered ABBABAAB, every NMOS cascode unit has its own diffusion, the supply column sits between the twin columns, and the rails are 1.2 um from the tracks. The twins now differ by 1.7% (FPL, FPR) and 3.5% (FNL, FNR). Shown by ``signoff extract signoff/estrab_fold.toml estrab_fold`` before and after the change on 2026-12-21.
+
+Bias block supply column on a port column
+-----------------------------------------
+
+The first drawn bias block failed LVS with VSS and ENB shorted, because the cell's width was set 1.5 um past the last port column and the right-hand VSS column landed 0.2 um from the ENB column on met2. The cell now ends 2.3 um past the last port column. Shown by ``signoff run signoff/estrab_bias.toml --only drc,lvs -j 2`` on 2026-12-21.
+
+Bias block straps on short fingers
+----------------------------------
+
+The li1 risers of the clamps, of XM1 and XM2, and of the rings of the shorter arrays climbed up to 13.5 um over empty ground to reach the tracks above the row's tallest array. The first met1 straps over that stretch failed both DRC decks (li.5, licon.1), because the lower mcon sat inside the stripe's contacts and cut the li1 short of the top licon, and then LVS, because the upper end of the strap had no mcon and left those stripes open. The lower mcon now sits 0.1 um above the diffusion, and each end of a strap has its own mcon. The longest li1 hop is now 5.4 um. Shown by ``signoff run signoff/estrab_bias.toml --only drc,lvs -j 2`` on 2026-12-21.

@@ -112,3 +112,147 @@ The cell passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS
    * - ff_hot
      - 29.8 Mohm
      - 8.12 Mohm
+
+Bias block
+----------
+
+The bias block is drawn by layout/estrab_bias.py into build/gds/estrab_bias.gds when you run ``make layout``. The cell is 79.6 um wide and 49.7 um tall (3958 um2, ``signoff run signoff/estrab_bias.toml -j 2`` on 2026-12-21). It sits over the summing stage with the summing stage's left edge 25.6 um from its own left edge, so the input stage lies to the left of that line and the output stage begins 71.1 um from the left edge. The PMOS arrays form the upper row under the VDD rail and share one n-well, and the NMOS arrays form the lower row over the VSS rail. Every array has its own guard ring, contacted across each break in its diffusion.
+
+.. figure:: estrab_bias_layout.png
+
+   The bias block, drawn by ``python3 layout/plot_layout.py estrab_bias``.
+
+The mirror fingers and the bias diodes are 10 um or 12 um wide, in the kit's W >= 7 um model bin like the schematic's single devices. XM11, XM12 and XM13 are single fingers at their own width. The sizes of XM11, XM12, the enable inverter and the enable clamps are named at the top of the script, so a change in the schematic is a one-line change there. Fingers of different width sit on separate diffusions in one array.
+
+.. list-table:: Matched sets
+   :header-rows: 1
+
+   * - Devices
+     - Fingers
+     - Arrangement
+   * - XM0 (A), XM4 (B), XM6 (C), XM8 (E), XM11 (F), XM13 (G), the NB mirror
+     - A and B 2 of 10 um each, C and E 1 of 10 um each, F 1 of 3 um, G 1 of 2.56 um, all 2 um long
+     - D G AB CE BA F D, with A and B in common centroid and C and E on either side of the centre
+   * - XM3 (A), XM12 (B), the PB pair
+     - A 4 of 10 um, B 1 of 14 um, 2 um long
+     - D AA B AA D, with B at the centroid of A
+   * - XM5 (A), XM9 (B), the PF pair
+     - 2 of 12 um each, 2.2 um long
+     - D AB BA D, around shared VDD sources
+   * - XM7A, XM7, the PMOS cascode bias stack
+     - XM7A 1 of 8 um by 2.2 um, XM7 2 of 10 um by 1 um
+     - D XM7A, XM7 XM7 around CASP, D
+   * - XM10, XM10A, the NMOS cascode bias stack
+     - XM10 1 of 11.8 um by 2 um, XM10A 1 of 1.5 um by 4.5 um
+     - D XM10, XM10A D
+
+The clamps XM14 to XM17 sit at the end of the array of the line that they hold, outside its dummies. XM1 and XM2 have a small array of their own beside the mirror, and the enable inverter's devices close the two stack arrays. The drains of XM0 are tied to their own gate contacts under the diffusion, so IBIAS has no track above the mirror.
+
+The source and drain tracks of a row run on met1 above it and its gate tracks below it. Nets whose tracks do not overlap share a level, and a supply track lies between any two bias lines that overlap on neighbouring levels. met2 columns join the rows and carry each line to its port. The summing stage's three lines come down 2.1 um apart with a supply column between each two and meet their ports by met1 jogs under the VSS rail, and a supply column also runs between the IREFP and IREFN columns. Stripes of fingers shorter than the row's tallest are strapped on met1 up to the height of the tallest fingers. li1 is used along the contacted stripes and ring sides and for hops of at most 5.4 um between them and the metal, and the longest li1 shape is an 18.5 um ring side with licons along its whole length (measured on build/gds/estrab_bias.gds with klayout.db on 2026-12-21).
+
+The table gives the total wiring capacitance of each line in build/extracted/estrab_bias.spice after ``signoff extract signoff/estrab_bias.toml estrab_bias`` on 2026-12-21. The whole cell carries 350 fF of wiring capacitance. The largest coupling between two bias lines is 4.6 fF between IBIAS and NB, which are joined by XM1 while EN is high. The next is 1.5 fF between NB and PB, most of it along the mirror's PB stripes beside the NB gates.
+
+.. list-table:: Extracted capacitance of the lines
+   :header-rows: 1
+
+   * - Line
+     - Capacitance
+   * - NB
+     - 20.6 fF
+   * - PB
+     - 25.4 fF
+   * - PF
+     - 28.0 fF
+   * - CASP
+     - 23.4 fF
+   * - CASN
+     - 21.6 fF
+   * - IREFP
+     - 9.3 fF
+   * - IREFN
+     - 16.5 fF
+   * - ITRIM
+     - 4.9 fF
+   * - IBIAS
+     - 16.2 fF
+   * - EN
+     - 32.0 fF
+   * - ENB
+     - 27.5 fF
+
+Every port is labelled on a met1 stub at the edge that faces its block. Positions are measured from the cell's left edge.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Edge
+     - Position
+   * - IBIAS, ITRIM, EN
+     - top
+     - 4.6 um, 12.6 um, 76.6 um
+   * - NB, PB
+     - bottom, over the input stage
+     - 6.6 um, 24.9 um
+   * - PF, CASP, CASN
+     - bottom, over the summing stage
+     - 48.0 um, 48.7 um, 49.4 um (22.4 um, 23.1 um and 23.8 um from the summing stage's left edge)
+   * - IREFP (VBP), IREFN (VBN), EN, ENB
+     - bottom, over the output stage
+     - 72.4 um, 74.5 um, 76.6 um, 77.3 um
+   * - VDD
+     - top
+     - met1 rail, 48.3 um from the bottom edge
+   * - VSS
+     - bottom
+     - met1 rail, 1.5 um from the bottom edge
+
+The cell passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS matches its schematic. The extracted netlist holds 40 transistor instances, one a finger, dummies included. The configuration signoff/estrab_bias.toml has one row, bias_lines_drawn, which loads each line of the extracted block with a copy of the device that it biases in the amplifier, drawn in the same fingers as the drawn input and summing stages, and prints the worst deviation of the six currents from their design values (PB 26 uA, PF 20 uA, NB 18 uA, IREFP 1.5 uA, IREFN 3.5 uA, ITRIM 1.28 uA). The PMOS tail copy's drain is held 0.3 V below VDD, the folding source copy's 0.2 V below VDD and the NMOS tail copy's 0.5 V above VSS, and the reference lines feed diode-connected loads. The narrow XM11 and XM13 fall into a lower model bin than the 20 um diode, so IREFP and ITRIM run 9% to 26% under their width ratios on the schematic as well, and they set the worst figure at every corner. The limit of 30% clears the worst extracted figure by about 4 points, while the four wide lines stay within 9.3%. The figures below come from the same sign-off run, which ended in SIGNOFF PASS.
+
+.. list-table:: bias_lines_drawn, deviation from design
+   :header-rows: 1
+
+   * - Corner
+     - PB
+     - PF
+     - NB
+     - IREFP
+     - IREFN
+     - ITRIM
+   * - tt
+     - 3.0%
+     - 5.2%
+     - 1.5%
+     - 13.1%
+     - 1.6%
+     - 17.0%
+   * - ss_cold
+     - 7.2%
+     - 9.2%
+     - 2.5%
+     - 20.9%
+     - 6.2%
+     - 25.7%
+   * - ss_hot
+     - 3.4%
+     - 5.5%
+     - 1.3%
+     - 15.2%
+     - 2.1%
+     - 18.6%
+   * - ff_cold
+     - 2.8%
+     - 5.3%
+     - 1.9%
+     - 10.4%
+     - 1.4%
+     - 15.5%
+   * - ff_hot
+     - 3.3%
+     - 5.7%
+     - 0.8%
+     - 8.8%
+     - 2.0%
+     - 12.8%
+
+At tt the drawn block gives 25.2 uA on the PB line against 26.6 uA from the schematic (``signoff sim signoff/estrab_bias.toml lines --corner tt`` with and without ``--schematic`` on 2026-12-21), because XM3 is drawn as 10 um fingers against the 13 um fingers of the drawn PMOS tail. The benches of signoff/estrab.toml still simulate the bias block's schematic.

@@ -93,7 +93,7 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the input stage and the summing stage into build/gds/ |
+| `make layout` | draws the input stage, the summing stage and the bias block into build/gds/ |
 | `make layout-png` | redraws the picture of each drawn block in doc/ from its GDS |
 | `make sim BENCH=loop CORNER=ss_hot` | runs one bench at one corner |
 | `make trim CORNER=ss_cold SAMPLES=40` | runs the trim bench over mismatch samples |
