@@ -28,17 +28,23 @@ xdut vdd 0 inp inn out vmid ibias vdd 0 0 0 0 0 0 0 0 vdd cmp estrab
 
 .control
 set num_threads=1
-let cms = vector(5)
-let cms[0] = 0.2
-let cms[1] = 0.5
-let cms[2] = supply/2
-let cms[3] = 1.1
-let cms[4] = supply - 0.2
+save out inn
+
+* common modes over the output range of the swing rows
+let cms = vector(7)
+let cms[0] = 0.1
+let cms[1] = 0.3
+let cms[2] = 0.5
+let cms[3] = supply/2
+let cms[4] = supply - 0.5
+let cms[5] = supply - 0.3
+let cms[6] = supply - 0.1
 let gain_worst = 1e3
 let ugb_worst = 1e12
 let pm_worst = 1e3
+let crossings_most = 0
 let k = 0
-while k < 5
+while k < 7
   let cmk = cms[k]
   alter vcm dc = $&cmk
   ac dec 20 1 1g
@@ -46,13 +52,40 @@ while k < 5
   let mag = abs(loopgain)
   let phase = 180/pi*cph(loopgain)
   let gain_db = db(mag[0])
-  meas ac ugb when mag=1 fall=1
   let phase_dc = phase[0]
-  meas ac phase_ugb find phase at=$&ugb
-  let pm = 180 + phase_ugb - phase_dc
-  echo "common mode $&cmk V: gain $&gain_db dB, UGB $&ugb Hz, PM $&pm deg"
+  let f = real(frequency)
+
+  * every unity crossing, interpolated in log frequency
+  let above = mag gt 1
+  let count = length(mag)
+  let crossings = 0
+  let ugb = 0
+  let pm_here = 1e3
+  let i = 1
+  while i < count
+    if above[i] ne above[i-1]
+      let share = (0 - db(mag[i-1]))/(db(mag[i]) - db(mag[i-1]))
+      let fx = exp(ln(f[i-1]) + share*(ln(f[i]) - ln(f[i-1])))
+      let px = phase[i-1] + share*(phase[i] - phase[i-1])
+      let pm = 180 + px - phase_dc
+      if crossings = 0
+        let ugb = fx
+      end
+      if pm < pm_here
+        let pm_here = pm
+      end
+      let crossings = crossings + 1
+    end
+    let i = i + 1
+  end
+  if crossings = 0
+    echo "common mode $&cmk V: no unity crossing"
+    let pm_here = -1e3
+  end
+  echo "common mode $&cmk V: gain $&gain_db dB, first crossing $&ugb Hz, $&crossings crossings, worst PM $&pm_here deg"
+
   * keep the mid-rail loop gain for the datasheet
-  if k = 2
+  if k = 3
     set wr_singlescale
     set wr_vecnames
     wrdata loopgain.txt mag phase
@@ -63,8 +96,11 @@ while k < 5
   if ugb < ugb_worst
     let ugb_worst = ugb
   end
-  if pm < pm_worst
-    let pm_worst = pm
+  if pm_here < pm_worst
+    let pm_worst = pm_here
+  end
+  if crossings > crossings_most
+    let crossings_most = crossings
   end
   destroy all
   let k = k + 1
@@ -73,5 +109,6 @@ let ugb_mhz = ugb_worst/1e6
 echo "dc_gain_db = $&gain_worst"
 echo "ugb_mhz = $&ugb_mhz"
 echo "pm_deg = $&pm_worst"
+echo "crossings = $&crossings_most"
 .endc
 .end

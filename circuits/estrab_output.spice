@@ -3,18 +3,18 @@
 .subckt estrab_output VDD VSS OUT GP GN AL BL VBP VBN EN ENB
 
 * PMOS translinear reference, each device in its own well
-* The output PMOS and its copy run between 0.05 and 0.1 uA a square and the floating PMOS near
-* 0.001 uA a square. The output PMOS is narrow to raise its VSG, which gives the PMOS folding path
-* its headroom at ff, 85 C. At ss, -40 C, 1.62 V this leaves VBP about 0.09 V and the floating pair
-* about 0.05 V at mid-rail, so there the floating PMOS is off and the NMOS loop alone sets the
-* quiescent current.
-XMR1 XP XP VDD VDD sky130_fd_pr__pfet_01v8 w=4.08 l=0.15 ad=1.1832 as=1.1832 pd=8.74 ps=8.74
+* The output PMOS and its copy are 0.18 um long because barrier lowering at 0.15 um raised the
+* output current fourfold with the output near ground at ff, -40 C (the copy is a diode and never
+* sees that VSD). At ss, -40 C, 1.62 V the stack still leaves VBP under 0.1 V, so there the
+* floating PMOS carries well under 1 uA and the NMOS loop sets the quiescent current.
+XMR1 XP XP VDD VDD sky130_fd_pr__pfet_01v8 w=4.9 l=0.18 ad=1.421 as=1.421 pd=10.38 ps=10.38
 XMR2 VBP VBP XP XP sky130_fd_pr__pfet_01v8 w=225 l=0.15 ad=65.25 as=65.25 pd=450.58 ps=450.58
 CW1 VBP VSS 10f
 
 * NMOS translinear reference
-* This loop sets most of the quiescent current, since the floating NMOS carries most of the branch.
-XMR3 XN XN VSS VSS sky130_fd_pr__nfet_01v8 w=7.1 l=0.25 ad=2.059 as=2.059 pd=14.78 ps=14.78
+* Low-threshold like the output NMOS, so that GN sits about 0.1 V lower and the floating pair keeps
+* its drain-source voltage at ss, -40 C, 1.62 V.
+XMR3 XN XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMR4 VBN VBN XN VSS sky130_fd_pr__nfet_01v8_lvt w=15.4 l=0.3 ad=4.466 as=4.466 pd=31.38 ps=31.38
 CW2 VBN VSS 10f
 
@@ -31,8 +31,8 @@ XMFNL AL VBN BL VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.3 ad=46.4 as=46.4 pd=3
 
 * output devices
 * The NMOS is narrow to keep the gate capacitance, and with it the pole behind the nulling resistor, small.
-XMOP OUT GP VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=0.15 ad=87 as=87 pd=600.58 ps=600.58
-XMON OUT GN VSS VSS sky130_fd_pr__nfet_01v8 w=250 l=0.25 ad=72.5 as=72.5 pd=500.58 ps=500.58
+XMOP OUT GP VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.18 ad=104.4 as=104.4 pd=720.58 ps=720.58
+XMON OUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=250 l=0.25 ad=72.5 as=72.5 pd=500.58 ps=500.58
 
 * Miller compensation, 1.35 pF a side
 * The nulling resistors (about 8 kohm) place a left-half-plane zero near 15 MHz. Do not lengthen
@@ -44,8 +44,12 @@ XCN CN OUT sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 XRN CN GN VSS sky130_fd_pr__res_high_po w=1 l=24
 
 * output off while EN is low
+* The floating pairs' gates are clamped as well. Left to float, VBN held the floating NMOS on,
+* which joined GP to GN against the gate clamps and left the output PMOS conducting.
 XMD1 GP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD2 GN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD3 VBP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD4 VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire estimates
 CW3 GP VSS 20f

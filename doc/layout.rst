@@ -207,7 +207,7 @@ Every port is labelled on a met1 stub at the edge that faces its block. Position
      - bottom
      - met1 rail, 1.5 um from the bottom edge
 
-The cell passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS matches its schematic. The extracted netlist holds 40 transistor instances, one a finger, dummies included. The configuration signoff/estrab_bias.toml has one row, bias_lines_drawn, which loads each line of the extracted block with a copy of the device that it biases in the amplifier, drawn in the same fingers as the drawn input and summing stages, and prints the worst deviation of the six currents from their design values (PB 26 uA, PF 20 uA, NB 18 uA, IREFP 1.5 uA, IREFN 3.5 uA, ITRIM 1.28 uA). The PMOS tail copy's drain is held 0.3 V below VDD, the folding source copy's 0.2 V below VDD and the NMOS tail copy's 0.5 V above VSS, and the reference lines feed diode-connected loads. The narrow XM11 and XM13 fall into a lower model bin than the 20 um diode, so IREFP and ITRIM run 9% to 26% under their width ratios on the schematic as well, and they set the worst figure at every corner. The limit of 30% clears the worst extracted figure by about 4 points, while the four wide lines stay within 9.3%. The figures below come from the same sign-off run, which ended in SIGNOFF PASS.
+The cell passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS matches its schematic. The extracted netlist holds 40 transistor instances, one a finger, dummies included. The configuration signoff/estrab_bias.toml has one row, bias_lines_drawn, which loads each line of the extracted block with a copy of the device that it biases in the amplifier, drawn in the same fingers as the drawn input and summing stages, and prints the deviation of each of the six currents from its design value (PB 26 uA, PF 20 uA, NB 18 uA, IREFP 1.5 uA, IREFN 3.5 uA, ITRIM 1.28 uA). The PMOS tail copy's drain is held 0.3 V below VDD, the folding source copy's 0.2 V below VDD and the NMOS tail copy's 0.5 V above VSS, and the reference lines feed diode-connected loads. The row judges the worst of the four lines drawn from wide mirror devices (PB, PF, NB, IREFN) against 12%, so that one missing finger of the eight-finger PMOS tail (12.5%) or of the four-finger folding source (25%) fails it. The narrow XM11 and XM13 fall into a lower model bin than the 20 um diode, so IREFP and ITRIM run 9% to 26% under their width ratios on the schematic as well. Those two lines are printed, kept out of the row and listed in signoff/pending. The figures below come from ``signoff run signoff/estrab_bias.toml --only pex,spec`` on 2026-12-21, with the output stage's present reference diodes as the IREFP and IREFN loads (IREFP moves by less than 1 point against the earlier loads).
 
 .. list-table:: bias_lines_drawn, deviation from design
    :header-rows: 1
