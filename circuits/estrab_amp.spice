@@ -9,4 +9,28 @@ xoutput VDD VSS OUT GP GN AL BL VBP VBN EN ENB estrab_output
 * TRIMP is the mirror-side NMOS folding node: current pushed into it raises OUT.
 xtrim VDD VSS ITRIM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CAL TRIMP TRIMN estrab_trim
 
+* wires between the abutted leaves, about 0.15 fF a um of met2, lengths from the floor plan
+* bias down into the input stage, fold and output stage
+CNB NB VSS 3f
+CPB PB VSS 3f
+CPF PF VSS 1f
+CCASP CASP VSS 1f
+CCASN CASN VSS 1f
+CVBP VBP VSS 2f
+CVBN VBN VSS 2f
+CENB ENB VSS 2f
+* input stage to fold, about 55 um for FPL and FPR and 70 um for FNL and FNR
+CFPL FPL VSS 8f
+CFPR FPR VSS 8f
+* FNL and FNR also run about 30 um on to the trim DAC
+CTRIMP TRIMP VSS 15f
+CTRIMN TRIMN VSS 15f
+* fold to output stage, ports at facing heights
+CAL AL VSS 2f
+CBL BL VSS 2f
+CGP GP VSS 2f
+CGN GN VSS 2f
+* bias to trim DAC, about 50 um
+CITRIM ITRIM VSS 8f
+
 .ends estrab_amp

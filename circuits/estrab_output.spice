@@ -51,9 +51,12 @@ XMD2 GN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMD3 VBP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD4 VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire estimates
-CW3 GP VSS 20f
-CW4 GN VSS 20f
-CW5 OUT VSS 30f
+* wire estimates from the floor plan, until the stage is drawn
+* GP and GN each run about 100 um across the output devices; OUT carries the MIM bottom plates.
+CW3 GP VSS 150f
+CW4 GN VSS 150f
+CW5 OUT VSS 60f
+CW6 CP VSS 10f
+CW7 CN VSS 10f
 
 .ends estrab_output
