@@ -24,7 +24,8 @@ XMP2 FNL INN SP SP sky130_fd_pr__pfet_01v8 w=270 l=0.15 ad=78.3 as=78.3 pd=540.5
 * so at that split every Zener device runs at its pair's current density and the split is a ratio
 * of widths at every corner and bias current.
 XMZN ZG ZG SN VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMZC ZG PB VDD VDD sky130_fd_pr__pfet_01v8 w=13.6 l=2 ad=3.944 as=3.944 pd=27.78 ps=27.78
+* one 13 um finger of the PMOS tail's array, 1/8 of its width
+XMZC ZG PB VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=2 ad=3.77 as=3.77 pd=26.58 ps=26.58
 XMZP ZD ZG SP SP sky130_fd_pr__pfet_01v8 w=594 l=0.15 ad=172.26 as=172.26 pd=1188.58 ps=1188.58
 
 * Zener PMOS drain held at the folding level

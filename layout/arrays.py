@@ -66,21 +66,25 @@ class Canvas:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
+        self.fingers = []
 
     def box(self, layer, x1, y1, x2, y2):
         self.top.shapes(self.index[layer]).insert(
             db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
 
+    def finger(self, gate, left, right, x, y, width):
+        self.fingers.append((gate, left, right, snap(x), snap(y), width))
+
     def label(self, net, x, y):
         self.top.shapes(self.index["label"]).insert(db.DText(net, snap(x), snap(y)))
 
-    def contacts_along(self, x, y1, y2):
-        """Column of licons centred on x between y1 and y2."""
-        count = max(1, int((y2 - y1 - CONTACT) / CONTACT_PITCH) + 1)
-        start = (y1 + y2) / 2 - ((count - 1) * CONTACT_PITCH + CONTACT) / 2
+    def contacts_along(self, x, y1, y2, layer="licon", pitch=CONTACT_PITCH):
+        """Column of contacts centred on x between y1 and y2."""
+        count = max(1, int((y2 - y1 - CONTACT) / pitch) + 1)
+        start = (y1 + y2) / 2 - ((count - 1) * pitch + CONTACT) / 2
         for k in range(count):
-            y = start + k * CONTACT_PITCH
-            self.box("licon", x - CONTACT / 2, y, x + CONTACT / 2, y + CONTACT)
+            y = start + k * pitch
+            self.box(layer, x - CONTACT / 2, y, x + CONTACT / 2, y + CONTACT)
 
     def island(self, island, x0, y0):
         """Draw one finger array with its ring; return its ring box, stripe risers and gate contacts."""
@@ -107,6 +111,7 @@ class Canvas:
             gx = x0 + STRIPE + k * (length + STRIPE)
             gate_x.append(gx)
             box("poly", gx, ytop + ENDCAP, gx + length, ybot - BAR_GAP)
+            self.finger(island.gates[k], island.stripes[k], island.stripes[k + 1], gx + length / 2, y0 + w / 2, w)
         contacts = []
         bar_top, bar_bottom = ybot - BAR_GAP, ybot - BAR_GAP - BAR
         k = 0
@@ -158,3 +163,11 @@ class Canvas:
         self.layout.write(path)
         bbox = self.top.dbbox()
         print(f"wrote {path}, {bbox.width():.1f} um by {bbox.height():.1f} um")
+
+        # gate centres for the layout notes
+        table = os.path.splitext(path)[0] + ".centroids"
+        with open(table, "w") as out:
+            out.write("# gate left_stripe right_stripe x_um y_um width_um\n")
+            for gate, left, right, x, y, width in self.fingers:
+                out.write(f"{gate} {left} {right} {x:.3f} {y:.3f} {width:g}\n")
+        print(f"wrote {table}, {len(self.fingers)} fingers")
