@@ -2,7 +2,7 @@
 
 .subckt estrab_input VDD VSS INP INN NB PB FPL FPR FNL FNR
 
-* NMOS tail, 14.5 uA for the pair and 3.4 uA for the Zener NMOS
+* NMOS tail, 14.65 uA for the pair and 3.25 uA for the Zener NMOS
 XMTN SN NB VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * PMOS tail, 26 uA
@@ -19,7 +19,7 @@ XMP2 FNL INN SP SP sky130_fd_pr__pfet_01v8 w=270 l=0.15 ad=78.3 as=78.3 pd=540.5
 
 * electronic Zener, gates on ZG
 * ZG stands for the common mode at which both pairs share their tails. The Zener NMOS is a copy of
-* one pair device fed 3.4 uA (0.47 of half the NMOS tail), so ZG sits one pair VGS above SN at the
+* one pair device fed 3.25 uA (0.45 of half the NMOS tail), so ZG sits one pair VGS above SN at the
 * mid-rail split. The Zener PMOS is 594/270 of a pair device and takes 0.52 of the PMOS tail there,
 * so at that split every Zener device runs at its pair's current density and the split is a ratio
 * of widths at every corner and bias current.

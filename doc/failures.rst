@@ -175,3 +175,8 @@ CI time and the trim fault
 
 The first CI run with the model, logic and flow benches took 32 min 56 s (1976 s) on a clean clone with 8 cores: 1069 s of sign-off rows and 803 s of planted faults. ``signoff`` runs the four faults of signoff/estrab.toml side by side on two cores each, so the reversed trim DAC aimed at residual_yield reran its forty samples two at a time and set the whole fault phase. That fault is now aimed at a project row of the same model figure on the first four samples at ss_cold, which every sample must meet, and the latch transients end at 55 ns instead of 200 ns. Shown by ``CI=true bash .ci/run`` on a clean clone of commit 2288959 on 2026-12-21.
 
+
+Open Zener NMOS drains in the redrawn input stage
+-------------------------------------------------
+
+The first layout with hand-written tracks failed LVS with ten nfet_01v8_lvt groups against seven and with ZG and SN split, and both DRC decks reported li.5. Dummy and diode gates were tied to the stripe above them in li1 and not dropped to a gate track, so the Zener NMOS units at the ends of the NMOS array were joined only to their own drain stripes, and the two in the middle, whose gate contact lies under a source stripe, had drain stripes that reached no ZG track. The li1 of the stripes stopped 0.02 um past the ring contacts, and the gate ties 0.04 um past the poly contacts, against 0.08 um. A tied gate now also drops to its gate track when the stack has one, the NMOS array's drain stack has a ZG track, and the li1 runs 0.1 um past the ring and 0.09 um past the poly contact. Shown by ``signoff run signoff/estrab_input.toml --only drc,lvs -j 2`` on 2026-12-21.

@@ -59,7 +59,7 @@ Every figure below comes from the CI run on a clean clone of commit 0876dc3 on 2
 | flow_slack_slow: worst setup or hold slack, ss, -40 C, 1.60 V Liberty, 5% derate | at least 0 ns | 0.89 ns (hold) | tt | RTL through the OpenROAD flow | met |
 | flow_slack_fast: worst setup or hold slack, ff, -40 C, 1.95 V Liberty, 5% derate | at least 0 ns | 0.21 ns (hold) | tt | RTL through the OpenROAD flow | met |
 
-The drawn input stage has a configuration of its own, signoff/estrab_input.toml, whose verdict in the same CI run was SIGNOFF PASS. Its layout, drawn by layout/estrab_input.py with each matched set in common centroid between dummies, has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and LVS matches its schematic (22 devices and 10 ports). Extraction gives 1139 fF of wiring capacitance on 13,631 um2 (192.2 um by 70.9 um). Its project row gm_flat_drawn reads 15.8% at worst (ss_cold, 1.98 V), and the planted wrong-net fault of the layout script is caught by LVS. The picture below comes from `make layout-png`.
+The drawn input stage has a configuration of its own, signoff/estrab_input.toml. Its layout is drawn by layout/estrab_input.py with each matched set between dummies, the input pairs in orders that give both halves the same surroundings, and tracks written for the cell in met1 and met2 with its ports on the edges that face their neighbours. After the tracks were redrawn, `signoff run signoff/estrab_input.toml -j 2` on 2026-12-21 gave SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS matching its schematic, 952 fF of extracted wiring capacitance on 6,664 um2 (102.3 um by 65.1 um), gm_flat_drawn at 14.9% at worst (ss_cold, 1.98 V), and the planted wrong-net fault of the layout script caught by LVS. The rows in the table above come from the CI run on the layout before the tracks were redrawn. doc/layout.rst gives the twin capacitances, centroid offsets and li1 runs before and after. The picture below comes from `make layout-png`.
 
 ![Drawn input stage](doc/estrab_input_layout.png)
 
@@ -91,6 +91,7 @@ Other targets:
 |---|---|
 | `make layout` | draws the input stage into build/gds/estrab_input.gds |
 | `make layout-png` | redraws doc/estrab_input_layout.png from that GDS |
+| `python3 layout/notes.py estrab_input` | prints the layout notes' figures from the GDS and the extracted netlist |
 | `make sim BENCH=loop CORNER=ss_hot` | runs one bench at one corner |
 | `make trim CORNER=ss_cold SAMPLES=40` | runs the trim bench over mismatch samples |
 | `make crossings` | runs each block's shortest bench at the corner crossings and writes doc/crossings.rst |
@@ -107,7 +108,7 @@ Other targets:
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and the levels above (estrab_amp.spice, estrab.spice) |
-| layout/ | the klayout.db script that draws the input stage, and the script of its picture |
+| layout/ | the klayout.db script that draws the input stage, the finger arrays it uses, the script of its picture and the script of the layout notes' figures |
 | rtl/ | the calibration search (estrab_cal.sv) |
 | model/ | the Python model of offset and trim: the trim transfer from block figures, the decision resolution, the pre-trim offset and the successive-approximation search |
 | benches/ | ngspice decks, one per bench of the sign-off configuration, the scripts of the trim and model benches, and the logic bench (testbench, case generator and script) |
@@ -115,4 +116,4 @@ Other targets:
 | signoff/ | the sign-off configurations (estrab.toml for the buffer, estrab_input.toml for the drawn input stage), the locked limits and the pending list |
 | crossings/ | the configuration and script of the corner crossings |
 | tests/ | the project's own tests, with cases in tests/cases and planted faults in tests/faults |
-| doc/ | datasheet with its plot script and pictures, design review, failure log, corner crossings and the layout pictures |
+| doc/ | datasheet with its plot script and pictures, design review, failure log, corner crossings, layout notes and the layout pictures |
