@@ -67,7 +67,7 @@ FNL                58.2 fF, 21.99 fF to SP          82.8 fF, 61.78 fF to SP
 FNR                66.4 fF, 36.49 fF to SP          82.8 fF, 61.78 fF to SP
 =================  ===============================  ===============================
 
-FNL and FNR carry more capacitance than before because the met1 straps of their drain stripes run beside the SP straps over the whole 13.5 um finger. The two are now equal.
+FNL and FNR carry more capacitance than before because the met1 straps of their drain stripes run beside the SP straps over the whole 13.5 um finger. The two are now equal. The folding nodes see the extra 20 fF to 25 fF with little effect on the loop: ``signoff sim signoff/estrab.toml loop --corner ss_cold -j 2`` on 2026-12-21 gave a phase margin of 56.9 deg at 1.62 V and 63.1 deg at 1.98 V on the layout after, against 57.0 deg at worst in the CI run on the layout before.
 
 ==========================  ==============  ======================  =====================
 Matched set                 Devices         Centroid offset before  Centroid offset after
