@@ -2,7 +2,7 @@
 
 import sys
 
-from arrays import CONTACT, LI, RING, RING_GAP, Canvas, Island, alternate, pairs
+from arrays import BAR, BAR_GAP, CONTACT, ENDCAP, LI, RING, RING_GAP, Canvas, Island, alternate, pairs
 
 GDS = "build/gds/estrab_input.gds"
 canvas = Canvas("estrab_input")
@@ -17,6 +17,10 @@ MCON_PITCH = 0.4
 EDGE = 0.45
 RAIL = 1.0
 COLUMN = 0.7
+
+# ring edges below and above an array's diffusion
+BELOW = BAR_GAP + BAR + RING_GAP + RING
+ABOVE = ENDCAP + RING_GAP + RING
 
 # PMOS pair with the Zener PMOS inside
 # The right half is the left half mirrored with INP and INN exchanged, so the two halves have the
@@ -123,7 +127,7 @@ def tap_tracks(net, x, y1, y2, stack):
 def place(island, x, top, bottom, flipped, above, below):
     """Draw one array between the stacks above and below it, with straps, drops and vias."""
     drains, gates = (below, above) if flipped else (above, below)
-    base = top - 1.29 if flipped else bottom + 1.29
+    base = top - BELOW if flipped else bottom + BELOW
     frame = Frame(base, flipped)
     x0 = x + RING + RING_GAP
     outer, risers, contacts = frame.island(island, x0, 0.0)
@@ -183,7 +187,7 @@ def main():
     stacks, spans = [], []
     for kind, content in ROWS:
         if kind == "arrays":
-            height = max(isl.width + 2.11 for isl, _ in content)
+            height = max(isl.width + BELOW + ABOVE for isl, _ in content)
             spans.append((content, y, y - height, len(stacks)))
             stacks.append(None)
             y -= height
