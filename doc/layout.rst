@@ -6,21 +6,21 @@ The input stage (estrab_input) is drawn by layout/estrab_input.py into build/gds
 Floor plan
 ----------
 
-The arrays sit in four rows, and a stack of horizontal met2 tracks runs between each pair of rows. Every source and drain stripe and every guard-ring side is strapped in met1 over its li1 and runs straight out to the tracks of its own stack, where a via joins it to its net. Gate contacts drop through 0.5 um of li1 to a met1 stub that reaches the gate tracks. Tracks that belong to one net in several stacks are joined by vertical met1 trunks, SP, ZG, INP and INN left of the arrays and the others right of them, so li1 is used only on the stripes and for the gate hops.
+The arrays sit in four rows, and a stack of horizontal met2 tracks runs between each pair of rows. Every source and drain stripe and every guard-ring side is strapped in met1 over its li1 and runs straight out to the tracks of its own stack, where a via joins it to its net. Gate contacts drop through less than 1 um of li1 to a met1 stub that reaches the gate tracks. Tracks that belong to one net in several stacks are joined by vertical met1 trunks, SP, ZG, INP and INN left of the arrays and the others right of them, so li1 is used only on the stripes and for the gate hops.
 
-Arrays drawn flipped have their gates on top. The bias row is flipped, so that its gates face PB and NB under the top rail and its drains face the PMOS pair's stack.
+Arrays drawn flipped have their gates on top. The bias row is flipped, so that its gates face PB and NB under the top rail and its drains face the PMOS pair's stack. The two input pairs face each other across their gate tracks.
 
-========  ===============================================  ==========================
-Row       Arrays, from the left                            Gates face
-========  ===============================================  ==========================
-Bias      PMOS tail with the Zener source, drain-hold      PB and NB, at the top edge
-          tail, standing current, NMOS tail
-PMOS      PMOS pair with the Zener PMOS, Zener current     INP, ZG and INN tracks
-          sink, drain-hold input pair (flipped)
-NMOS      NMOS pair with the Zener NMOS (flipped),         INP, ZG and INN tracks
-          drain-hold load, Miller capacitor (flipped)
-Return    Zener current return                             ZX track above the VSS rail
-========  ===============================================  ==========================
+========  =========================================================================
+Row       Arrays, from the left
+========  =========================================================================
+Bias      PMOS tail with the Zener source, drain-hold tail, standing current,
+          NMOS tail (all flipped)
+PMOS      PMOS pair with the Zener PMOS, Zener current sink, drain-hold input
+          pair (flipped)
+NMOS      NMOS pair with the Zener NMOS (flipped), drain-hold load, Miller
+          capacitor (flipped)
+Return    Zener current return
+========  =========================================================================
 
 Ports
 -----
@@ -54,7 +54,7 @@ Figures
 
 The figures come from ``python3 layout/notes.py estrab_input``, which reads the extracted netlist that ``signoff extract signoff/estrab_input.toml estrab_input`` writes, the GDS and the table of gate centres that the layout script writes next to it (build/gds/estrab_input.centroids). The total on a net is the sum of all its extracted capacitances. The largest coupling is to a net other than its twin and the rails. The centroid offset of a set is the largest distance between the width-weighted gate centres of two of its devices. An li1 run is li1 that is not strapped by met1 (met1 over li1 that holds at least two mcons), measured as the longer side of each piece.
 
-The layout before is that of commit 3b6a4a8, drawn by ``make layout``. Its table of gate centres was written by the same script with the present layout/arrays.py, which draws the same shapes and adds only the table. The layout after is that of the commit that added these notes. Both were extracted and measured on 2026-12-21.
+The layout before is that of commit 3b6a4a8, drawn by ``make layout``. Its table of gate centres was written by the same script with the present layout/arrays.py, which draws the same shapes and adds only the table. The layout after is the one that the present script draws. Both were extracted and measured on 2026-12-21.
 
 =================  ===============================  ===============================
 Twin net           Before: total, largest coupling  After: total, largest coupling
@@ -84,7 +84,7 @@ Zener current sink          XMZ1 XMZ2       0                       0
 Zener current return        XMZ3 XMZ4       0.71 um                 0.71 um
 ==========================  ==============  ======================  =====================
 
-In the layout before, the input pairs already had zero centroid offset, but INP's units lay nearer the diffusion ends and the well edge than INN's (2.92 um against 4.68 um from the well edge in the PMOS pair), which the offset does not show.
+In the layout before, the input pairs already had zero centroid offset, but INP's fingers lay nearer the diffusion ends and the well edge than INN's, which the offset does not show. Measured from the gate-centre table and the n-well of each GDS, the PMOS pair's nearest INP finger was 2.92 um from the well edge at both ends and its nearest INN finger 4.68 um. After, INP's nearest finger is 2.92 um from the left edge and INN's 2.92 um from the right edge, and each is 5.56 um from the other edge.
 
 =====================  =====================  ====================
 Figure                 Before                 After
@@ -98,6 +98,8 @@ Checks
 ------
 
 ``make layout`` followed by ``signoff run signoff/estrab_input.toml -j 2`` on 2026-12-21 gave SIGNOFF PASS on the layout after: zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS matching the schematic, 952 fF of extracted wiring capacitance (1139 fF before), gm_flat_drawn at 14.9% at worst (ss_cold, 1.98 V), and the wrong-net fault (tests/faults/layout_wrong_net.patch) failing LVS.
+
+The standard-threshold pair fault of the buffer's configuration (tests/faults/pair_standard_vt.patch) draws the NMOS pair without lvtn and the Zener NMOS in an lvt array beside it. On a patched copy its layout passes DRC and LVS, and ``signoff sim signoff/estrab.toml gm --corner tt -j 2`` on 2026-12-21 gave gm_flat 151.4% (1.98 V), so the row still fails on it.
 
 XMZC was 13.6 um wide in its own array before, and is now one finger of 13 um, 1/8 of the tail, so the Zener NMOS is fed 3.25 uA instead of 3.4 uA. The gm rows of the buffer's configuration still hold on the extracted block. Each figure below is the worst of the row's supplies at that corner, from ``signoff sim signoff/estrab.toml gm --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`` on 2026-12-21.
 
