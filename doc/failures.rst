@@ -200,3 +200,8 @@ Bias block straps on short fingers
 ----------------------------------
 
 The li1 risers of the clamps, of XM1 and XM2, and of the rings of the shorter arrays climbed up to 13.5 um over empty ground to reach the tracks above the row's tallest array. The first met1 straps over that stretch failed both DRC decks (li.5, licon.1), because the lower mcon sat inside the stripe's contacts and cut the li1 short of the top licon, and then LVS, because the upper end of the strap had no mcon and left those stripes open. The lower mcon now sits 0.1 um above the diffusion, and each end of a strap has its own mcon. The longest li1 hop is now 5.4 um. Shown by ``signoff run signoff/estrab_bias.toml --only drc,lvs -j 2`` on 2026-12-21.
+
+Open Zener NMOS drains in the redrawn input stage
+-------------------------------------------------
+
+The first layout with hand-written tracks failed LVS with ten nfet_01v8_lvt groups against seven and with ZG and SN split, and both DRC decks reported li.5. Dummy and diode gates were tied to the stripe above them in li1 and not dropped to a gate track, so the Zener NMOS units at the ends of the NMOS array were joined only to their own drain stripes, and the two in the middle, whose gate contact lies under a source stripe, had drain stripes that reached no ZG track. The li1 of the stripes stopped 0.02 um past the ring contacts, and the gate ties 0.04 um past the poly contacts, against 0.08 um. A tied gate now also drops to its gate track when the stack has one, the NMOS array's drain stack has a ZG track, and the li1 runs 0.1 um past the ring and 0.09 um past the poly contact. Shown by ``signoff run signoff/estrab_input.toml --only drc,lvs -j 2`` on 2026-12-21.

@@ -104,6 +104,7 @@ class Canvas:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
+        self.fingers = []
 
     def box(self, layer, x1, y1, x2, y2):
         self.top.shapes(self.index[layer]).insert(
@@ -115,16 +116,19 @@ class Canvas:
         for layer in ("met1", "met2"):
             self.box(layer, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
 
+    def finger(self, gate, left, right, x, y, width):
+        self.fingers.append((gate, left, right, snap(x), snap(y), width))
+
     def label(self, net, x, y):
         self.top.shapes(self.index["label"]).insert(db.DText(net, snap(x), snap(y)))
 
-    def contacts_along(self, x, y1, y2):
-        """Column of licons centred on x between y1 and y2."""
-        count = max(1, int((y2 - y1 - CONTACT) / CONTACT_PITCH) + 1)
-        start = (y1 + y2) / 2 - ((count - 1) * CONTACT_PITCH + CONTACT) / 2
+    def contacts_along(self, x, y1, y2, layer="licon", pitch=CONTACT_PITCH):
+        """Column of contacts centred on x between y1 and y2."""
+        count = max(1, int((y2 - y1 - CONTACT) / pitch) + 1)
+        start = (y1 + y2) / 2 - ((count - 1) * pitch + CONTACT) / 2
         for k in range(count):
-            y = start + k * CONTACT_PITCH
-            self.box("licon", x - CONTACT / 2, y, x + CONTACT / 2, y + CONTACT)
+            y = start + k * pitch
+            self.box(layer, x - CONTACT / 2, y, x + CONTACT / 2, y + CONTACT)
 
     def hop(self, x, y, track_y):
         """Li1 from a terminal at y to a met1 track at track_y, with its mcon."""
@@ -180,6 +184,9 @@ class Canvas:
             gate_x.append(gx)
             if island.gates[k] is not None:
                 box("poly", gx, tops[k] + ENDCAP, gx + lengths[k], ybot - BAR_GAP)
+                width = tops[k] - ybot
+                self.finger(island.gates[k], island.stripes[k], island.stripes[k + 1],
+                            gx + lengths[k] / 2, ybot + width / 2, width)
         contacts = []
         bar_top, bar_bottom = ybot - BAR_GAP, ybot - BAR_GAP - BAR
         k = 0
@@ -294,3 +301,11 @@ class Canvas:
         self.layout.write(path)
         bbox = self.top.dbbox()
         print(f"wrote {path}, {bbox.width():.1f} um by {bbox.height():.1f} um")
+
+        # gate centres for the layout notes
+        table = os.path.splitext(path)[0] + ".centroids"
+        with open(table, "w") as out:
+            out.write("# gate left_stripe right_stripe x_um y_um width_um\n")
+            for gate, left, right, x, y, width in self.fingers:
+                out.write(f"{gate} {left} {right} {x:.3f} {y:.3f} {width:g}\n")
+        print(f"wrote {table}, {len(self.fingers)} fingers")
