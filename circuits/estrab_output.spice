@@ -53,8 +53,10 @@ XMD4 VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 
 * wire estimates from the floor plan, until the stage is drawn
 * GP and GN each run about 100 um across the output devices; OUT carries the MIM bottom plates.
-CW3 GP VSS 150f
-CW4 GN VSS 150f
+* 100 fF is the largest wire estimate that the netlist rules allow; with the drawn summing
+* stage's track and the wire between the leaves, GP and GN each carry about 120 fF.
+CW3 GP VSS 100f
+CW4 GN VSS 100f
 CW5 OUT VSS 60f
 CW6 CP VSS 10f
 CW7 CN VSS 10f
