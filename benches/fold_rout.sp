@@ -14,7 +14,7 @@ vrp irefp 0 0.3
 vrn vdd irefn 0.6
 vrt vdd itrim 0.7
 bcm cm 0 v=v(vdd)/2
-xin vdd 0 cm cm nb pb fpl fpr fnl fnr estrab_input
+xin vdd 0 cm cm nb pb fpl fpr fnl fnr enb estrab_input
 xfold vdd 0 pf casp casn fpl fpr fnl fnr al bl gp gn estrab_fold
 
 * output nodes and the mirror branch held, replaced by the reference amplifier's levels

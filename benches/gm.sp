@@ -19,7 +19,7 @@ vrt sup itrim 0.7
 ep inp cm vdiff 0 0.5
 en inn cm vdiff 0 -0.5
 vdiff vdiff 0 {vdiff}
-xin sup 0 inp inn nb pb fpl fpr fnl fnr estrab_input
+xin sup 0 inp inn nb pb fpl fpr fnl fnr enb estrab_input
 xfold sup 0 pf casp casn fpl fpr fnl fnr al bl gp gn estrab_fold
 
 * held levels, replaced by the reference amplifier's before the sweep

@@ -14,7 +14,7 @@ EP inp cm vdiff 0 0.5
 EN inn cm vdiff 0 -0.5
 
 * Input stage, summing stage and DAC, each port through an ammeter
-XIN vdd 0 inp inn nb pb fpl_in fpr_in fnl_in fnr_in estrab_input
+XIN vdd 0 inp inn nb pb fpl_in fpr_in fnl_in fnr_in enb estrab_input
 VFPL fpl_in fpl 0
 VFPR fpr_in fpr 0
 VFNL fnl_in fnl 0

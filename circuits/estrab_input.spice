@@ -1,6 +1,6 @@
 * ESTRAB rail-to-rail input stage
 
-.subckt estrab_input VDD VSS INP INN NB PB FPL FPR FNL FNR
+.subckt estrab_input VDD VSS INP INN NB PB FPL FPR FNL FNR ENB
 
 * NMOS tail, 14.65 uA for the pair and 3.25 uA for the Zener NMOS
 XMTN SN NB VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58
@@ -54,6 +54,10 @@ XMF2 ZX PB VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=
 * Zener current return into the NMOS tail, 5/9 to match the tail ratio
 XMZ1 ZD ZM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMZ2 ZX ZM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* hold amplifier output off while EN is low
+* With its tail off, ZM kept its level after a disable, and the return mirror drew about 1 uA.
+XMZD ZM ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMZ3 ZX ZX VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58
 XMZ4 SN ZX VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
