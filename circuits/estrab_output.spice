@@ -8,7 +8,7 @@
 * sees that VSD). At ss, -40 C, 1.62 V the stack still leaves VBP under 0.1 V, so there the
 * floating PMOS carries well under 1 uA and the NMOS loop sets the quiescent current.
 XMR1 XP XP VDD VDD sky130_fd_pr__pfet_01v8 w=4.9 l=0.18 ad=1.421 as=1.421 pd=10.38 ps=10.38
-XMR2 VBP VBP XP XP sky130_fd_pr__pfet_01v8 w=225 l=0.15 ad=65.25 as=65.25 pd=450.58 ps=450.58
+XMR2 VBP VBP XP XP sky130_fd_pr__pfet_01v8 w=225 l=0.2 ad=65.25 as=65.25 pd=450.58 ps=450.58
 CW1 VBP VSS 10f
 
 * NMOS translinear reference
@@ -20,13 +20,15 @@ CW2 VBN VSS 10f
 
 * floating class-AB pair
 * The floating NMOS is 0.3 um long because drain-induced barrier lowering at 0.15 um starved the
-* output devices at ss, -40 C, where this device sees only 0.2 V.
-XMFP GN VBP GP GP sky130_fd_pr__pfet_01v8 w=300 l=0.15 ad=87 as=87 pd=600.58 ps=600.58
+* output devices at ss, -40 C, where this device sees only 0.2 V. The floating PMOS and its copy
+* are 0.2 um long because, disabled, the PMOS holds the whole supply off with VSG = 0, and at
+* 0.15 um it leaked 8.4 uA at ff, 85 C, 1.98 V (1.6 nA at 0.2 um).
+XMFP GN VBP GP GP sky130_fd_pr__pfet_01v8 w=300 l=0.2 ad=87 as=87 pd=600.58 ps=600.58
 XMFN GP VBN GN VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.3 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * floating source of the mirror branch, a copy of the class-AB pair
 * Its NMOS is twice as wide because the mirror gate sits above the output NMOS gate.
-XMFPL BL VBP AL AL sky130_fd_pr__pfet_01v8 w=300 l=0.15 ad=87 as=87 pd=600.58 ps=600.58
+XMFPL BL VBP AL AL sky130_fd_pr__pfet_01v8 w=300 l=0.2 ad=87 as=87 pd=600.58 ps=600.58
 XMFNL AL VBN BL VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.3 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * output devices
