@@ -386,7 +386,7 @@ def step_curves(build, config):
     for corner, vdd, sample, path in lowest_supply(run_folders(build, "step", config)):
         columns = read_columns(path / "stepwave.txt", ["time", "v(out)"])
         time, out = columns["time"], columns["v(out)"]
-        before = [value for t, value in zip(time, out) if t < 1.9e-6]
+        before = [value for t, value in zip(time, out) if t < 0.4e-6]
         if not before:
             raise PlotError(f"{path}/stepwave.txt has no point before the step")
         start = sum(before) / len(before)
