@@ -21,7 +21,7 @@ build/rtl/estrab_cal.vvp: rtl/estrab_cal.sv
 	iverilog -g2012 -o $@ $<
 
 # drawn blocks
-DRAWN := estrab_input estrab_fold estrab_bias
+DRAWN := estrab_input estrab_fold estrab_bias estrab_output
 .PHONY: layout
 layout: $(DRAWN:%=build/gds/%.gds)
 

@@ -9,14 +9,12 @@
 * floating PMOS carries well under 1 uA and the NMOS loop sets the quiescent current.
 XMR1 XP XP VDD VDD sky130_fd_pr__pfet_01v8 w=4.9 l=0.18 ad=1.421 as=1.421 pd=10.38 ps=10.38
 XMR2 VBP VBP XP XP sky130_fd_pr__pfet_01v8 w=225 l=0.15 ad=65.25 as=65.25 pd=450.58 ps=450.58
-CW1 VBP VSS 10f
 
 * NMOS translinear reference
 * Low-threshold like the output NMOS, so that GN sits about 0.1 V lower and the floating pair keeps
 * its drain-source voltage at ss, -40 C, 1.62 V.
 XMR3 XN XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMR4 VBN VBN XN VSS sky130_fd_pr__nfet_01v8_lvt w=15.4 l=0.3 ad=4.466 as=4.466 pd=31.38 ps=31.38
-CW2 VBN VSS 10f
 
 * floating class-AB pair
 * The floating NMOS is 0.3 um long because drain-induced barrier lowering at 0.15 um starved the
@@ -50,13 +48,5 @@ XMD1 GP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XMD2 GN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD3 VBP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD4 VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire estimates from the floor plan, until the stage is drawn
-* GP and GN each run about 100 um across the output devices; OUT carries the MIM bottom plates.
-CW3 GP VSS 150f
-CW4 GN VSS 150f
-CW5 OUT VSS 60f
-CW6 CP VSS 10f
-CW7 CN VSS 10f
 
 .ends estrab_output

@@ -86,6 +86,39 @@ def alternate(count, source, drain, gate):
     return stripes, [gate] * count
 
 
+def piece(stripes, gates, width, length):
+    """Stripes and gates with per-finger widths and lengths."""
+    return stripes, gates, [width] * len(gates), [length] * len(gates)
+
+
+def device(size, source, drain, gate):
+    """A device of (total width, length, fingers) as one piece."""
+    width, length, fingers = size
+    return piece(*alternate(fingers, source, drain, gate), width / fingers, length)
+
+
+def join(*pieces, gap=1.0):
+    """Place pieces on separate diffusions, gap apart."""
+    stripes, gates, widths, lengths = [], [], [], []
+    for k, (more_stripes, more_gates, more_widths, more_lengths) in enumerate(pieces):
+        if k:
+            gates.append(None)
+            widths.append(None)
+            lengths.append(gap)
+        stripes += more_stripes
+        gates += more_gates
+        widths += more_widths
+        lengths += more_lengths
+    return stripes, gates, widths, lengths
+
+
+def sized(name, kind, arrays, well=None, lvt=False):
+    """An Island from joined pieces, as tall as its widest finger."""
+    stripes, gates, widths, lengths = arrays
+    return Island(name, kind, max(w for w in widths if w), lengths[0], stripes, gates, well=well, lvt=lvt,
+                  widths=widths, lengths=lengths)
+
+
 def broken(*pieces):
     """Join (stripes, gates) pieces on separate diffusions; a None gate marks each break."""
     stripes, gates = list(pieces[0][0]), list(pieces[0][1])
@@ -115,6 +148,29 @@ class Canvas:
         for layer in ("met1", "met2"):
             self.box(layer, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
 
+    def cuts(self, layer, x1, y1, x2, y2, size, pitch):
+        """Fill a box with an array of cuts of one layer, centred."""
+        columns = max(1, int((x2 - x1 - size) / pitch) + 1)
+        rows = max(1, int((y2 - y1 - size) / pitch) + 1)
+        left = (x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2
+        bottom = (y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * pitch, bottom + row * pitch
+                self.box(layer, x, y, x + size, y + size)
+
+    def stack(self, x, y, low, high):
+        """Cuts and pads from layer low up to layer high, centred on x, y."""
+        order = ["li1", "met1", "met2", "met3", "met4"]
+        steps = {"li1": ("mcon", CONTACT, 0.17, 0.32), "met1": ("via", VIA, 0.32, 0.32),
+                 "met2": ("via2", 0.2, 0.37, 0.5), "met3": ("via3", VIA3, 0.5, 0.5)}
+        for lower in order[order.index(low):order.index(high)]:
+            cut, size, below, above = steps[lower]
+            upper = order[order.index(lower) + 1]
+            self.box(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+            self.box(lower, x - below / 2, y - below / 2, x + below / 2, y + below / 2)
+            self.box(upper, x - above / 2, y - above / 2, x + above / 2, y + above / 2)
+
     def label(self, net, x, y):
         self.top.shapes(self.index["label"]).insert(db.DText(net, snap(x), snap(y)))
 
@@ -130,6 +186,17 @@ class Canvas:
         """Li1 from a terminal at y to a met1 track at track_y, with its mcon."""
         self.box("li1", x - LI / 2, min(y, track_y - 0.085), x + LI / 2, max(y, track_y + 0.085))
         self.box("mcon", x - CONTACT / 2, track_y - CONTACT / 2, x + CONTACT / 2, track_y + CONTACT / 2)
+
+    def riser(self, x, bottom, top, row_top, track_y):
+        """Join a stripe to its track above, strapped on met1 where it is short of the row's tallest."""
+        if row_top - top <= 2.0:
+            self.hop(x, bottom, track_y)
+            return
+        low, high = top + 0.1, row_top + 0.2
+        self.hop(x, bottom, low)
+        self.hop(x, track_y, high)
+        self.hop(x, high, track_y)
+        self.box("met1", x - 0.115, low - 0.145, x + 0.115, high + 0.145)
 
     def ring_contact(self, x, y):
         """Licon onto a guard ring with its li1 pad, y being the licon's lower edge."""

@@ -2,7 +2,7 @@
 
 import sys
 
-from arrays import CONTACT, ENDCAP, LI, PAD, RING, RING_GAP, STRIPE, Canvas, Island, alternate
+from arrays import CONTACT, ENDCAP, LI, PAD, RING, RING_GAP, STRIPE, Canvas, alternate, device, join, piece, sized
 
 GDS = "build/gds/estrab_bias.gds"
 canvas = Canvas("estrab_bias")
@@ -26,31 +26,6 @@ MIRROR = 10
 PB_DIODE = 10
 PF_DIODE = 12
 XM13 = (2.56, 2, 1)
-BREAK = 1.0
-
-
-def piece(stripes, gates, width, length):
-    return stripes, gates, [width] * len(gates), [length] * len(gates)
-
-
-def device(size, source, drain, gate):
-    width, length, fingers = size
-    return piece(*alternate(fingers, source, drain, gate), width / fingers, length)
-
-
-def join(*pieces):
-    """Place pieces on separate diffusions, BREAK apart."""
-    stripes, gates, widths, lengths = [], [], [], []
-    for k, (more_stripes, more_gates, more_widths, more_lengths) in enumerate(pieces):
-        if k:
-            gates.append(None)
-            widths.append(None)
-            lengths.append(BREAK)
-        stripes += more_stripes
-        gates += more_gates
-        widths += more_widths
-        lengths += more_lengths
-    return stripes, gates, widths, lengths
 
 
 def dummy(net, width, length):
@@ -103,24 +78,18 @@ stack_p = join(
     device(XMI2, "VDD", "ENB", "EN"))
 
 
-def island(name, kind, arrays, well=None):
-    stripes, gates, widths, lengths = arrays
-    return Island(name, kind, max(w for w in widths if w), lengths[0], stripes, gates, well=well,
-                  widths=widths, lengths=lengths)
-
-
 # rows from the top, each island at the left edge of its ring
 # Every channel lists its track levels from the island outwards. A supply level sits between
 # any two bias lines that overlap, and nets on one level share it end to end.
 ROWS = [
-    {"islands": [(island("pb_pair", "p", pb_pair, "VDD"), 2.6),
-                 (island("pf_pair", "p", pf_pair, "VDD"), 25.8),
-                 (island("stack_p", "p", stack_p, "VDD"), 51.6)],
+    {"islands": [(sized("pb_pair", "p", pb_pair, "VDD"), 2.6),
+                 (sized("pf_pair", "p", pf_pair, "VDD"), 25.8),
+                 (sized("stack_p", "p", stack_p, "VDD"), 51.6)],
      "above": [("CASN", "XCP"), ("VDD",), ("PB", "PF", "CASP", "ENB"), ("VDD",), ("IREFN",)],
      "below": [("PB", "PF", "CASP"), ("VDD",), ("EN",)]},
-    {"islands": [(island("enable_n", "n", enable_n), 2.6),
-                 (island("mirror", "n", mirror), 10.2),
-                 (island("stack_n", "n", stack_n), 49.2)],
+    {"islands": [(sized("enable_n", "n", enable_n), 2.6),
+                 (sized("mirror", "n", mirror), 10.2),
+                 (sized("stack_n", "n", stack_n), 49.2)],
      "above": [("VSS",), ("NB", "ITRIM", "PF", "XCN", "ENB"), ("VSS",), ("IBIAS", "CASP", "CASN"),
                ("VSS",), ("PB", "IREFP")],
      "below": [("NB", "CASN"), ("IBIAS",), ("VSS",), ("EN",), ("ENB",)]},
@@ -237,14 +206,7 @@ def main():
 
             # strap a short stripe or ring on met1 up to the row's tallest fingers
             top = diff_bottom + stripe_width(isl, number) if number < len(isl.stripes) else outer[3]
-            if row_top - top > 2.0:
-                low, high = top + 0.1, row_top + 0.2
-                canvas.hop(x, bottom, low)
-                canvas.hop(x, ty, high)
-                canvas.hop(x, high, ty)
-                box("met1", x - 0.115, low - 0.145, x + 0.115, high + 0.145)
-                continue
-            canvas.hop(x, bottom, ty)
+            canvas.riser(x, bottom, top, row_top, ty)
         below = levels(row["below"], outer[1] - 0.2, -1)
         for net, x, top in contacts:
             if net == isl.ring_net:
