@@ -200,3 +200,13 @@ Bias block straps on short fingers
 ----------------------------------
 
 The li1 risers of the clamps, of XM1 and XM2, and of the rings of the shorter arrays climbed up to 13.5 um over empty ground to reach the tracks above the row's tallest array. The first met1 straps over that stretch failed both DRC decks (li.5, licon.1), because the lower mcon sat inside the stripe's contacts and cut the li1 short of the top licon, and then LVS, because the upper end of the strap had no mcon and left those stripes open. The lower mcon now sits 0.1 um above the diffusion, and each end of a strap has its own mcon. The longest li1 hop is now 5.4 um. Shown by ``signoff run signoff/estrab_bias.toml --only drc,lvs -j 2`` on 2026-12-21.
+
+Ring contacts under the output straps
+-------------------------------------
+
+The first drawn output stage failed li.5 in both DRC decks at the top of the XMOP and XMON arrays. Their stripes are carried on met1 straps instead of li1 hops to a track, so the li1 of each supply stripe ended at the ring's outer edge, 0.02 um past the ring contact that the finger-array module places under every stripe of the ring's net, against the 0.08 um that li1 must extend past a licon. The li1 of those stripes now runs 0.05 um past the ring. The same run found the via2 array of the OUT band drawn a second time over the via2 array of the OUT strap, which KLayout reports as oversized and too closely spaced vias. Shown by ``signoff run signoff/estrab_output.toml --only drc,lvs -j 2`` on 2026-12-21.
+
+Output stage ports on the NMOS tracks
+-------------------------------------
+
+The first placement of the output stage put the NMOS row's VSS track 0.5 um from the GN port at 31.7 um, so the port's met1 stub met it on its way to the GN column, which the layout script refuses before it writes the GDS. The NMOS row is now raised until its GN track lies at the port's height, and its BL track four levels above lies at the BL port's 34.1 um. Shown by ``python3 layout/estrab_output.py`` on 2026-12-21.

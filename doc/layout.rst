@@ -256,3 +256,117 @@ The cell passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS
      - 12.8%
 
 At tt the drawn block gives 25.2 uA on the PB line against 26.6 uA from the schematic (``signoff sim signoff/estrab_bias.toml lines --corner tt`` with and without ``--schematic`` on 2026-12-21), because XM3 is drawn as 10 um fingers against the 13 um fingers of the drawn PMOS tail. The benches of signoff/estrab.toml still simulate the bias block's schematic.
+
+Output stage
+------------
+
+The output stage is drawn by layout/estrab_output.py into build/gds/estrab_output.gds when you run ``make layout``. The cell is 89.7 um wide and 94.6 um tall (8481 um2, ``signoff run signoff/estrab_output.toml -j 2`` on 2026-12-21), as tall as the summing stage, so the bias block lies along both top edges. Three rows are stacked between the VSS rail at the bottom and the VDD rail at the top: the NMOS arrays, a small row with the enable clamps, and the PMOS arrays. The Miller capacitors and the nulling resistors take the right-hand part of the cell. The sizes that the schematic may still change (XMR1, XMR3, XMON, the MIM's w and l, the resistor's w and l) are named at the top of the script, and the finger widths follow from them.
+
+.. figure:: estrab_output_layout.png
+
+   The output stage, drawn by ``python3 layout/plot_layout.py estrab_output``.
+
+Every finger is at least 7 um wide, in the kit's W >= 7 um model bin, except XMR1 (one finger of 4.9 um, as in the schematic) and the 1 um clamps. The extracted netlist holds 88 device instances: 84 transistor fingers, dummies included, two MIM capacitors and two resistors.
+
+.. list-table:: Matched sets
+   :header-rows: 1
+
+   * - Devices
+     - Fingers
+     - Arrangement
+   * - XMFPL, XMFP (floating PMOS pair and its copy)
+     - 10 of 30 um by 0.15 um each, and a dummy at each end
+     - two arrays mirrored about the line between them, each in its own n-well on its source (AL, GP), the dummies on the well's net
+   * - XMR2 (PMOS reference on XMFP)
+     - 8 of 28.1 um by 0.15 um
+     - its own n-well on XP, beside XMFP
+   * - XMR1, XMOP (PMOS reference and output device)
+     - XMR1 1 of 4.9 um, XMOP 12 of 30 um, both 0.18 um long
+     - one VDD well, XMR1 at the end beside a VDD dummy of XMOP
+   * - XMFN (A), XMFNL (B), XMR4 (R) (floating NMOS pair, its copy and their reference)
+     - A 4 and B 8 of 20 um by 0.3 um, R 2 of 7.7 um by 0.3 um
+     - D BBA R ABB D in two-finger units, each unit on its own diffusion, mirrored about XMR4
+   * - XMR3, XMON (NMOS reference and output device)
+     - XMR3 1 of 10 um, XMON 12 of 20.8 um, both 0.25 um long
+     - one array, XMR3 at the end beside a VSS dummy of XMON
+
+The source and drain tracks of a row run on met1 above it and its gate tracks below it, with each twin pair placed on either side of the supply track: BL, GN, VDD or VSS, GP, AL in the PMOS row and AL, GN, VSS, GP, BL in the NMOS row, where GN and BL sit at their port heights. met2 columns at the left edge carry every net between the rows, with the VSS column between the GP and GN columns. The output devices do not use tracks. Each stripe of XMOP and XMON carries a met1 strap with mcons along its length, and via arrays join the straps to two met2 buses over each array, one for OUT and one for the supply. The supply buses run straight into the rails, which are 2 um of met1 and met2 with via arrays, and the OUT buses meet a 3 um wide met2 and met3 strap beside the arrays. A met3 band from that strap runs between the two MIM bottom plates to the OUT port, and it is the line about which XCP and XCN, and XRP and XRN, are mirrored. Each top plate leaves on met4 to the far head of its resistor, and the near heads join GP below the PMOS row and GN above the NMOS row through short met2 columns.
+
+li1 is used along the contacted stripes and ring sides and for hops of at most 5.0 um between them and the metal, and stripes of fingers shorter than their row's tallest are strapped on met1. The longest li1 shape is 36.3 um, a 30 um stripe of XMFPL with the hop to its AL track (measured on build/gds/estrab_output.gds with klayout.db on 2026-12-21).
+
+The table gives the total wiring capacitance of each net in build/extracted/estrab_output.spice after ``signoff extract signoff/estrab_output.toml estrab_output`` on 2026-12-21. The whole cell carries 688 fF of wiring capacitance. GP carries more than GN because it runs the length of the XMOP gate track and out to XRP, and AL and BL each include 31 fF of coupling between the interleaved 30 um stripes of XMFPL. CP and CN each include 60 fF to OUT from the top plate's met4 over the bottom plate, which adds to the Miller capacitance. OUT carries 286 fF, most of it the two buses and the strap against the rails.
+
+.. list-table:: Extracted capacitance of the twin nets
+   :header-rows: 1
+
+   * - Net
+     - Capacitance
+     - Twin
+     - Capacitance
+   * - GP
+     - 103.4 fF
+     - GN
+     - 80.7 fF
+   * - AL
+     - 83.3 fF
+     - BL
+     - 59.5 fF
+   * - CP
+     - 64.0 fF
+     - CN
+     - 64.1 fF
+   * - OUT
+     - 285.6 fF
+     -
+     -
+
+Every port is labelled on met1 at the edge that faces its block in the amplifier's floor plan. Heights are measured from the cell's bottom edge and positions from its left edge.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Edge
+     - Position
+   * - VBP, VBN, EN, ENB
+     - top
+     - 1.3 um, 3.4 um, 5.5 um, 6.2 um (72.4 um, 74.5 um, 76.6 um and 77.3 um from the bias block's left edge)
+   * - VDD
+     - top
+     - met1 rail, 92.7 um
+   * - AL, GP
+     - left
+     - 61.0 um, 58.6 um
+   * - BL, GN
+     - left
+     - 34.1 um, 31.7 um
+   * - OUT
+     - right
+     - 43.1 um
+   * - VSS
+     - bottom
+     - met1 rail, 1.0 um
+
+The cell passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS matches its schematic. Its configuration, signoff/estrab_output.toml, has one row, output_gm_drawn, which reads the transconductance of the extracted stage. The stage is biased by the bias block's schematic, and its mirror branch is fed by the summing stage and the input stage at VDD/2. GP and GN are held at the levels of a reference follower at VDD/2 in the same deck, OUT is held at VDD/2 through a zero-volt ammeter, and the bench reads the current into OUT for a common AC step of GP and GN. It also prints the current from the stage's own supply less the 1.5 uA of the PMOS reference stack, which is the output devices' quiescent current. The row requires at least 2.8 mS, which keeps the output pole near twice the crossover at about 110 uA. The figures below come from the same sign-off run, which ended in SIGNOFF PASS.
+
+.. list-table:: output_gm_drawn
+   :header-rows: 1
+
+   * - Corner
+     - gm
+     - Quiescent current
+   * - tt
+     - 5.14 mS
+     - 135 uA
+   * - ss_cold
+     - 4.26 mS
+     - 88 uA
+   * - ss_hot
+     - 4.09 mS
+     - 124 uA
+   * - ff_cold
+     - 7.08 mS
+     - 151 uA
+   * - ff_hot
+     - 5.09 mS
+     - 156 uA

@@ -220,21 +220,24 @@ def main():
     canvas.cuts("via2", out_x - 1.4, out_low + 0.1, out_x + 1.4, out_high - 0.1, 0.2, 0.4)
 
     # Miller capacitors and nulling resistors, mirrored about the OUT band
-    plate = {}
-    plate["CP"] = canvas.mim(cap_x, y_mid + 0.6, *MILLER)
-    plate["CN"] = canvas.mim(cap_x, y_mid - 0.6 - MILLER[1], *MILLER)
+    canvas.mim(cap_x, y_mid + 0.6, *MILLER)
+    canvas.mim(cap_x, y_mid - 0.6 - MILLER[1], *MILLER)
     heads = {"CP": canvas.poly_resistor(resistor_x, y_mid + 1.5 + HEAD, *NULLING),
              "CN": canvas.poly_resistor(resistor_x, y_mid - 1.5 - HEAD - NULLING[1], *NULLING)}
     band = (out_x - 1.5, y_mid - 0.6, width - 0.6, y_mid + 0.6)
     box("met3", *band)
+
+    # bring OUT down to met1 at the right edge
     canvas.stack(width - 0.9, y_mid, "met1", "met3")
     box("met1", width - 1.2, y_mid - 0.3, width, y_mid + 0.3)
     canvas.label("OUT", width - 0.3, y_mid)
-    for net, far, near, sign in (("CP", "r1", "r0", 1), ("CN", "r0", "r1", -1)):
+
+    # take each top plate out on met4 to the far head of its resistor
+    plate_edge = cap_x + MILLER[0] / 2
+    for net, far in (("CP", "r1"), ("CN", "r0")):
         hx, hy = heads[net][far]
         canvas.stack(hx, hy, "li1", "met4")
-        plate_edge = cap_x + MILLER[0] / 2
-        if sign > 0:
+        if net == "CP":
             box("met4", hx - 0.25, y_mid + 0.6 + MILLER[1] - 2.0, plate_edge, hy + 0.25)
         else:
             box("met4", hx - 0.25, hy - 0.25, plate_edge, y_mid - 0.6 - MILLER[1] + 2.0)

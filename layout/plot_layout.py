@@ -11,7 +11,8 @@ import klayout.lay as lay
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 # layers shown, lowest first
-SHOWN = [(64, 20), (65, 20), (65, 44), (66, 20), (125, 44), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)]
+SHOWN = [(64, 20), (65, 20), (65, 44), (66, 20), (125, 44), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20),
+         (70, 20), (89, 44)]
 
 
 def add_comment(path, text):

@@ -67,6 +67,10 @@ The summing stage is drawn too, by layout/estrab_fold.py, and has a configuratio
 
 ![Drawn summing stage](doc/estrab_fold_layout.png)
 
+The output stage is drawn by layout/estrab_output.py and has a configuration of its own, signoff/estrab_output.toml, whose `signoff run signoff/estrab_output.toml -j 2` on 2026-12-21 ended in SIGNOFF PASS. Its layout has zero DRC errors in both decks, matches its schematic in LVS, and measures 89.7 um by 94.6 um with 688 fF of wiring capacitance. Its project row output_gm_drawn reads at least 4.09 mS of output-stage transconductance (ss_hot) against 2.8 mS. signoff/estrab.toml now names its layout, so its benches simulate the extracted output stage. The table above comes from the run before that change, and the whole configuration has not been run again since. doc/layout.rst gives its arrangement and its twin-net capacitances.
+
+![Drawn output stage](doc/estrab_output_layout.png)
+
 The trim bench also prints each sample's mean trim step, 0.31 mV to 0.37 mV at ss_cold and 0.42 mV to 0.48 mV at tt, and its window gain, 979 to 1066 at ss_cold, which divides the latch offset (-13 mV to 11 mV) to under 13 uV at the input. The model bench's block figures at each corner (Gm 149 uS to 221 uS, mean trim step 0.34 mV to 0.58 mV, window gain 656 to 1218) are in its run log. The search logic's bench (`make logic`, also run by `make test`) checks 215 cases that the model's search wrote into tests/cases/logic_cases.txt, and the RTL lints clean in Verilator and synthesises in Yosys. The routed logic measures 59.9 um by 59.9 um on sky130hd.
 
 ![Routed search logic](doc/estrab_cal_layout.png)
@@ -93,7 +97,7 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the input stage, the summing stage and the bias block into build/gds/ |
+| `make layout` | draws the input stage, the summing stage, the bias block and the output stage into build/gds/ |
 | `make layout-png` | redraws the picture of each drawn block in doc/ from its GDS |
 | `make sim BENCH=loop CORNER=ss_hot` | runs one bench at one corner |
 | `make trim CORNER=ss_cold SAMPLES=40` | runs the trim bench over mismatch samples |
@@ -111,12 +115,12 @@ Other targets:
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and the levels above (estrab_amp.spice, estrab.spice) |
-| layout/ | the klayout.db scripts that draw the input stage and the summing stage, the finger-array module that they share, and the script of their pictures |
+| layout/ | the klayout.db scripts that draw the input stage, the summing stage, the bias block and the output stage, the finger-array module that they share, and the script of their pictures |
 | rtl/ | the calibration search (estrab_cal.sv) |
 | model/ | the Python model of offset and trim: the trim transfer from block figures, the decision resolution, the pre-trim offset and the successive-approximation search |
 | benches/ | ngspice decks, one per bench of the sign-off configuration, the scripts of the trim and model benches, and the logic bench (testbench, case generator and script) |
 | flow/ | the OpenROAD flow script, configuration and constraints of the search logic, and the script of its picture |
-| signoff/ | the sign-off configurations (estrab.toml for the buffer, estrab_input.toml and estrab_fold.toml for the drawn input and summing stages), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (estrab.toml for the buffer, and one for each drawn block: estrab_input.toml, estrab_fold.toml, estrab_bias.toml, estrab_output.toml), the locked limits and the pending list |
 | crossings/ | the configuration and script of the corner crossings |
 | tests/ | the project's own tests, with cases in tests/cases and planted faults in tests/faults |
 | doc/ | datasheet with its plot script and pictures, design review, failure log, corner crossings, layout notes and the layout pictures |
