@@ -370,3 +370,21 @@ The cell passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS
    * - ff_hot
      - 5.09 mS
      - 156 uA
+
+With the output stage's layout named in signoff/estrab.toml, the loop bench at 1.62 V gives the figures below (``signoff sim signoff/estrab.toml loop --corner ss_cold --at vdd=1.62`` and the same at ff_hot, on 2026-12-21). Each is the worst over the bench's common modes. The same runs with the output stage's schematic, which no longer carries wire estimates, gave 57.3 deg at ss_cold and the same 65.4 dB at ff_hot, so the gain at ff_hot and 0.1 V common mode, under the 70 dB of dc_gain, does not come from the drawn output stage.
+
+.. list-table:: Loop figures with the extracted output stage, 1.62 V
+   :header-rows: 1
+
+   * - Corner
+     - DC gain
+     - Unity-gain bandwidth
+     - Phase margin
+   * - ss_cold
+     - 81.1 dB (0.1 V)
+     - 6.68 MHz (0.3 V)
+     - 58.2 deg (0.81 V)
+   * - ff_hot
+     - 65.5 dB (0.1 V)
+     - 6.26 MHz (0.3 V)
+     - 88.4 deg (0.81 V)
