@@ -294,7 +294,7 @@ The source and drain tracks of a row run on met1 above it and its gate tracks be
 
 li1 is used along the contacted stripes and ring sides and for hops of at most 5.0 um between them and the metal, and stripes of fingers shorter than their row's tallest are strapped on met1. The longest li1 shape is 36.3 um, a 30 um stripe of XMFPL with the hop to its AL track (measured on build/gds/estrab_output.gds with klayout.db on 2026-12-21).
 
-The table gives the total wiring capacitance of each net in build/extracted/estrab_output.spice after ``signoff extract signoff/estrab_output.toml estrab_output`` on 2026-12-21. The whole cell carries 688 fF of wiring capacitance. GP carries more than GN because it runs the length of the XMOP gate track and out to XRP, and AL and BL each include 31 fF of coupling between the interleaved 30 um stripes of XMFPL. CP and CN each include 60 fF to OUT from the top plate's met4 over the bottom plate, which adds to the Miller capacitance. OUT carries 286 fF, most of it the two buses and the strap against the rails.
+The table gives the total wiring capacitance of each net in build/extracted/estrab_output.spice after ``signoff extract signoff/estrab_output.toml estrab_output`` on 2026-12-21. The whole cell carries 688 fF of wiring capacitance. GP carries more than GN because it runs the length of the XMOP gate track and out to XRP, and AL and BL each include 31 fF of coupling between the interleaved 30 um stripes of XMFPL. CP and CN each include 60 fF to OUT from the top plate's met4 over the bottom plate, which adds to the Miller capacitance. OUT carries 286 fF, of which 152 fF lies between its buses and strap and the supplies and 120 fF is the coupling to CP and CN.
 
 .. list-table:: Extracted capacitance of the twin nets
    :header-rows: 1
