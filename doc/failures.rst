@@ -205,3 +205,13 @@ Open Zener NMOS drains in the redrawn input stage
 -------------------------------------------------
 
 The first layout with hand-written tracks failed LVS with ten nfet_01v8_lvt groups against seven and with ZG and SN split, and both DRC decks reported li.5. Dummy and diode gates were tied to the stripe above them in li1 and not dropped to a gate track, so the Zener NMOS units at the ends of the NMOS array were joined only to their own drain stripes, and the two in the middle, whose gate contact lies under a source stripe, had drain stripes that reached no ZG track. The li1 of the stripes stopped 0.02 um past the ring contacts, and the gate ties 0.04 um past the poly contacts, against 0.08 um. A tied gate now also drops to its gate track when the stack has one, the NMOS array's drain stack has a ZG track, and the li1 runs 0.1 um past the ring and 0.09 um past the poly contact. Shown by ``signoff run signoff/estrab_input.toml --only drc,lvs -j 2`` on 2026-12-21.
+
+Ring contacts under the output straps
+-------------------------------------
+
+The first drawn output stage failed li.5 in both DRC decks at the top of the XMOP and XMON arrays. Their stripes are carried on met1 straps instead of li1 hops to a track, so the li1 of each supply stripe ended at the ring's outer edge, 0.02 um past the ring contact that the finger-array module places under every stripe of the ring's net, against the 0.08 um that li1 must extend past a licon. The li1 of those stripes now runs 0.05 um past the ring. The same run found the via2 array of the OUT band drawn a second time over the via2 array of the OUT strap, which KLayout reports as oversized and too closely spaced vias. Shown by ``signoff run signoff/estrab_output.toml --only drc,lvs -j 2`` on 2026-12-21.
+
+Output stage ports on the NMOS tracks
+-------------------------------------
+
+The first placement of the output stage put the NMOS row's VSS track 0.5 um from the GN port at 31.7 um, so the port's met1 stub met it on its way to the GN column, which the layout script refuses before it writes the GDS. The NMOS row is now raised until its GN track lies at the port's height, and its BL track four levels above lies at the BL port's 34.1 um. Shown by ``python3 layout/estrab_output.py`` on 2026-12-21.
