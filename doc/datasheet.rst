@@ -339,7 +339,7 @@ The model bench takes these figures from block simulations at each corner, and c
 Layout
 ------
 
-The input stage (estrab_input, with both pairs, their tails, the Zener and its mirrors) is drawn by a klayout.db script with tracks written for the cell. Each matched set is placed between dummies, and the twin nets are mirrored about their common net. In ``signoff run signoff/estrab_input.toml -j 2`` on 2026-12-21, after the tracks were redrawn, the block measured 102.3 um by 65.1 um (6,664 um2), had zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matched its schematic in LVS. Extraction adds 952 fF of wiring capacitance, which every bench of the buffer simulates. The figures in the tables of this datasheet come from the CI run on the layout before the tracks were redrawn.
+The input stage (estrab_input, with both pairs, their tails, the Zener and its mirrors) is drawn by a klayout.db script with tracks written for the cell. Each matched set is placed between dummies, and the twin nets are mirrored about their common net. In ``signoff run signoff/estrab_input.toml -j 2`` on 2026-12-21, with the tracks redrawn and the ZM clamp and ENB port added, the block measured 103.0 um by 65.1 um (6,710 um2), had zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matched its schematic in LVS. Extraction adds 965 fF of wiring capacitance, which every bench of the buffer simulates. The figures in the tables of this datasheet come from the CI run on the layout before the tracks were redrawn.
 
 .. figure:: estrab_input_layout.png
    :width: 100%

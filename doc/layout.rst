@@ -4,7 +4,7 @@ Layout
 Input stage
 -----------
 
-The input stage (estrab_input) is drawn by layout/estrab_input.py into build/gds/estrab_input.gds. The finger arrays come from layout/arrays.py, and every track is written for this cell in the script. The cell is 102.3 um wide and 65.1 um tall, with the VDD rail along its top edge and the VSS rail along its bottom edge.
+The input stage (estrab_input) is drawn by layout/estrab_input.py into build/gds/estrab_input.gds. The finger arrays come from layout/arrays.py, and every track is written for this cell in the script. The cell is 103.0 um wide and 65.1 um tall, with the VDD rail along its top edge and the VSS rail along its bottom edge.
 
 Floor plan
 ~~~~~~~~~~
@@ -13,6 +13,8 @@ The arrays sit in four rows, and a stack of horizontal met2 tracks runs between 
 
 Arrays drawn flipped have their gates on top. The bias row is flipped, so that its gates face PB and NB under the top rail and its drains face the PMOS pair's stack. The two input pairs face each other across their gate tracks.
 
+The ZM clamp (XMZD) is a single 1 um by 0.5 um finger in its own VSS guard ring, 1 um right of the drain-hold load. It is a standard-threshold device, so it is kept outside the load's lvtn. Its drain strap lands on the ZM track that already joins the load to the Miller capacitor. Its gate drops to an ENB track in the stack below the NMOS row, on the level that ZG uses further left, and that track runs right, below the Miller capacitor, to the ENB trunk. The ENB trunk lies between the VSS and VDD trunks and rises to the top edge, so ENB crosses no INP or INN track and has a supply trunk on each side.
+
 ========  =========================================================================
 Row       Arrays, from the left
 ========  =========================================================================
@@ -20,8 +22,8 @@ Bias      PMOS tail with the Zener source, drain-hold tail, standing current,
           NMOS tail (all flipped)
 PMOS      PMOS pair with the Zener PMOS, Zener current sink, drain-hold input
           pair (flipped)
-NMOS      NMOS pair with the Zener NMOS (flipped), drain-hold load, Miller
-          capacitor (flipped)
+NMOS      NMOS pair with the Zener NMOS (flipped), drain-hold load, ZM clamp,
+          Miller capacitor (flipped)
 Return    Zener current return
 ========  =========================================================================
 
@@ -37,6 +39,8 @@ INP     left         trunk joining both input track pairs
 INN     left         trunk joining both input track pairs
 PB      top          stub from the PB track across the VDD rail
 NB      top          stub from the NB track across the VDD rail
+ENB     top          stub from the ENB trunk across the VDD rail,
+                     2.0 um from the right edge
 FNL     right        pad at the end of its track
 FNR     right        pad at the end of its track
 FPL     right        pad at the end of its track
@@ -48,7 +52,7 @@ VSS     bottom       trunk under the VSS rail
 Twin nets and matching
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Each twin pair is mirrored about its common net: FNL and FNR lie on either side of an SP track with a ZD track outside each, FPL and FPR on either side of SN with a VSS track outside each, and INP and INN on either side of ZG, once for each pair. Both tracks of a twin pair span exactly the same length. Every strap of an array runs to the farthest track that the array uses, so the straps of each twin cross the same tracks. NB and PB share their stack only with each other and sit between the VDD rail and the bias row, so no signal track runs beside them.
+Each twin pair is mirrored about its common net: FNL and FNR lie on either side of an SP track with a ZD track outside each, FPL and FPR on either side of SN with a VSS track outside each, and INP and INN on either side of ZG, once for each pair. Both tracks of a twin pair span exactly the same length. Every strap of an array runs to the farthest track that the array uses, so the straps of each twin cross the same tracks. NB and PB share their stack only with each other and with ENB's pad at the right end, beyond the last bias array, and sit between the VDD rail and the bias row, so no signal track runs beside them.
 
 In both input pairs the right half of the array is the left half mirrored with INP and INN exchanged, so the two halves of a pair have the same neighbours and the same distances to the diffusion ends and the well edge. In the left half the unit positions of INP and INN have equal sums, so their centroids also coincide. The Zener devices fill the remaining units of their pair's array, and every array of a matched set has a dummy unit at both ends. XMZC is one 13 um finger at the end of the PMOS tail's array, next to a dummy, at the tail's finger width. Dummy gates are tied to their own stripes in li1.
 
@@ -57,20 +61,20 @@ Figures
 
 The figures come from ``python3 layout/notes.py estrab_input``, which reads the extracted netlist that ``signoff extract signoff/estrab_input.toml estrab_input`` writes, the GDS and the table of gate centres that the layout script writes next to it (build/gds/estrab_input.centroids). The total on a net is the sum of all its extracted capacitances. The largest coupling is to a net other than its twin and the rails. The centroid offset of a set is the largest distance between the width-weighted gate centres of two of its devices. An li1 run is li1 that is not strapped by met1 (met1 over li1 that holds at least two mcons), measured as the longer side of each piece.
 
-The layout before is that of commit 3b6a4a8, drawn by ``make layout``. Its table of gate centres was written by the same script with the present layout/arrays.py, which draws the same shapes and adds only the table. The layout after is the one that the present script draws. Both were extracted and measured on 2026-12-21.
+The layout before is that of commit 3b6a4a8, drawn by ``make layout``. Its table of gate centres was written by the same script with the present layout/arrays.py, which draws the same shapes and adds only the table. The layout after is the one that the present script draws, with the ZM clamp and the ENB port. Both were extracted and measured on 2026-12-21, the layout after by ``signoff extract signoff/estrab_input.toml estrab_input`` and ``python3 layout/notes.py estrab_input``.
 
 =================  ===============================  ===============================
 Twin net           Before: total, largest coupling  After: total, largest coupling
 =================  ===============================  ===============================
 INP                82.2 fF, 18.76 fF to SP          28.7 fF, 10.34 fF to ZG
 INN                65.6 fF, 4.64 fF to SP           28.7 fF, 10.24 fF to ZG
-FPL                29.8 fF, 4.94 fF to ZX           25.9 fF, 13.53 fF to SN
-FPR                35.2 fF, 16.54 fF to SN          25.9 fF, 13.53 fF to SN
-FNL                58.2 fF, 21.99 fF to SP          82.8 fF, 61.78 fF to SP
-FNR                66.4 fF, 36.49 fF to SP          82.8 fF, 61.78 fF to SP
+FPL                29.8 fF, 4.94 fF to ZX           26.1 fF, 13.53 fF to SN
+FPR                35.2 fF, 16.54 fF to SN          26.0 fF, 13.53 fF to SN
+FNL                58.2 fF, 21.99 fF to SP          82.9 fF, 61.78 fF to SP
+FNR                66.4 fF, 36.49 fF to SP          82.9 fF, 61.78 fF to SP
 =================  ===============================  ===============================
 
-FNL and FNR carry more capacitance than before because the met1 straps of their drain stripes run beside the SP straps over the whole 13.5 um finger. The two are now equal. The folding nodes see the extra 20 fF to 25 fF with little effect on the loop: ``signoff sim signoff/estrab.toml loop --corner ss_cold -j 2`` on 2026-12-21 gave a phase margin of 56.9 deg at 1.62 V and 63.1 deg at 1.98 V on the layout after, against 57.0 deg at worst in the CI run on the layout before.
+FNL and FNR carry more capacitance than before because the met1 straps of their drain stripes run beside the SP straps over the whole 13.5 um finger. The two are now equal. The folding nodes see the extra 20 fF to 25 fF with little effect on the loop: ``signoff sim signoff/estrab.toml loop --corner ss_cold -j 2`` on 2026-12-21 gave a phase margin of 56.9 deg at 1.62 V and 63.1 deg at 1.98 V on the layout after, before the ZM clamp was added, against 57.0 deg at worst in the CI run on the layout before.
 
 ==========================  ==============  ======================  =====================
 Matched set                 Devices         Centroid offset before  Centroid offset after
@@ -92,15 +96,15 @@ In the layout before, the input pairs already had zero centroid offset, but INP'
 =====================  =====================  ====================
 Figure                 Before                 After
 =====================  =====================  ====================
-Cell                   192.2 um by 70.9 um    102.3 um by 65.1 um
-Area                   13,631 um2             6,664 um2
+Cell                   192.2 um by 70.9 um    103.0 um by 65.1 um
+Area                   13,631 um2             6,710 um2
 Longest li1 run        49.49 um               1.05 um
 =====================  =====================  ====================
 
 Checks
 ~~~~~~
 
-``make layout`` followed by ``signoff run signoff/estrab_input.toml -j 2`` on 2026-12-21 gave SIGNOFF PASS on the layout after: zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS matching the schematic, 952 fF of extracted wiring capacitance (1139 fF before), gm_flat_drawn at 14.9% at worst (ss_cold, 1.98 V), and the wrong-net fault (tests/faults/layout_wrong_net.patch) failing LVS.
+``make layout`` followed by ``signoff run signoff/estrab_input.toml -j 2`` on 2026-12-21 gave SIGNOFF PASS on the layout after: zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS matching the schematic (23 devices and 11 ports), 965 fF of extracted wiring capacitance (1139 fF before), gm_flat_drawn at 14.9% at worst (ss_cold, 1.98 V), and the wrong-net fault (tests/faults/layout_wrong_net.patch) failing LVS.
 
 The standard-threshold pair fault of the buffer's configuration (tests/faults/pair_standard_vt.patch) draws the NMOS pair without lvtn and the Zener NMOS in an lvt array beside it. On a patched copy its layout passes DRC and LVS, and ``signoff sim signoff/estrab.toml gm --corner tt -j 2`` on 2026-12-21 gave gm_flat 151.4% (1.98 V), so the row still fails on it.
 

@@ -53,10 +53,13 @@ sink = pairs("ABBA", "VSS", {"A": "ZM", "B": "ZM", "D": "VSS"},
 load = pairs("ABBA", "VSS", {"A": "ZQ", "B": "ZQ", "D": "VSS"},
              {"A": "ZQ", "B": "ZM", "D": "VSS"}, dummy="D")
 
+# ZM clamp in a ring of its own, because the load's lvtn would make it an lvt device
+clamp = (["VSS", "ZM"], ["ENB"])
+
 # Rows from the top; an array drawn flipped has its gates up. Each stack lists its tracks from the
 # top, and nets on one track share it side by side. Arrays reach only the stacks that they face.
 ROWS = [
-    ("gates", [["PB", "NB"]]),
+    ("gates", [["PB", "NB", "ENB"]]),
     ("arrays", [(Island("tail_p", "p", 13, 2, *ptail, well="VDD"), True),
                 (Island("hold_tail", "p", 8, 2, *hold_tail, well="VDD"), True),
                 (Island("standing", "p", 6, 2, *standing, well="VDD"), True),
@@ -70,8 +73,9 @@ ROWS = [
     ("gates", [["INP", "ZQ"], ["ZG", "ZM"], ["INN", "VSS"]]),
     ("arrays", [(Island("input_n", "n", 3.75, 0.5, *nmos, lvt=True), True),
                 (Island("load", "n", 1, 2, *load, lvt=True), False),
+                (Island("clamp", "n", 1, 0.5, *clamp), False),
                 (Island("miller", "p", 4, 8, ["ZD", "ZD", "ZD"], ["ZM", "ZM"], well="ZD"), True)]),
-    ("drains", [["VSS"], ["FPL"], ["SN"], ["FPR"], ["VSS"], ["ZG"], ["ZD"], ["ZQ"]]),
+    ("drains", [["VSS"], ["FPL"], ["SN"], ["FPR"], ["VSS"], ["ZG", "ENB"], ["ZD"], ["ZQ"]]),
     ("drains", [["SN"], ["ZX"], ["VDD"]]),
     ("arrays", [(Island("return", "p", 2, 2, *returned, well="VDD"), False)]),
     ("gates", [["ZX"]]),
@@ -79,9 +83,9 @@ ROWS = [
 
 # vertical trunks that join a net's tracks, left and right of the arrays
 LEFT = ["INP", "INN", "ZG", "SP"]
-RIGHT = ["ZS", "ZD", "ZX", "SN", "ZM", "ZQ", "VSS", "VDD"]
+RIGHT = ["ZS", "ZD", "ZX", "SN", "ZM", "ZQ", "VSS", "ENB", "VDD"]
 TWINS = [("INP", "INN"), ("FNL", "FNR"), ("FPL", "FPR")]
-PORTS = {"top": ["PB", "NB"], "left": ["INP", "INN"], "right": ["FNL", "FNR", "FPL", "FPR"]}
+PORTS = {"top": ["PB", "NB", "ENB"], "left": ["INP", "INN"], "right": ["FNL", "FNR", "FPL", "FPR"]}
 
 tracks = []     # [net, y, height, xs]
 vias = []       # (net, x, y)

@@ -59,7 +59,7 @@ Every figure below comes from the CI run on a clean clone of commit 0876dc3 on 2
 | flow_slack_slow: worst setup or hold slack, ss, -40 C, 1.60 V Liberty, 5% derate | at least 0 ns | 0.89 ns (hold) | tt | RTL through the OpenROAD flow | met |
 | flow_slack_fast: worst setup or hold slack, ff, -40 C, 1.95 V Liberty, 5% derate | at least 0 ns | 0.21 ns (hold) | tt | RTL through the OpenROAD flow | met |
 
-The drawn input stage has a configuration of its own, signoff/estrab_input.toml. Its layout is drawn by layout/estrab_input.py with each matched set between dummies, the input pairs in orders that give both halves the same surroundings, and tracks written for the cell in met1 and met2 with its ports on the edges that face their neighbours. After the tracks were redrawn, `signoff run signoff/estrab_input.toml -j 2` on 2026-12-21 gave SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS matching its schematic, 952 fF of extracted wiring capacitance on 6,664 um2 (102.3 um by 65.1 um), gm_flat_drawn at 14.9% at worst (ss_cold, 1.98 V), and the planted wrong-net fault of the layout script caught by LVS. The rows in the table above come from the CI run on the layout before the tracks were redrawn. doc/layout.rst gives the twin capacitances, centroid offsets and li1 runs before and after. The picture below comes from `make layout-png`.
+The drawn input stage has a configuration of its own, signoff/estrab_input.toml. Its layout is drawn by layout/estrab_input.py with each matched set between dummies, the input pairs in orders that give both halves the same surroundings, and tracks written for the cell in met1 and met2 with its ports on the edges that face their neighbours. With the tracks redrawn and the ZM clamp and ENB port added, `signoff run signoff/estrab_input.toml -j 2` on 2026-12-21 gave SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS matching its schematic, 965 fF of extracted wiring capacitance on 6,710 um2 (103.0 um by 65.1 um), gm_flat_drawn at 14.9% at worst (ss_cold, 1.98 V), and the planted wrong-net fault of the layout script caught by LVS. The rows in the table above come from the CI run on the layout before the tracks were redrawn. doc/layout.rst gives the twin capacitances, centroid offsets and li1 runs before and after. The picture below comes from `make layout-png`.
 
 ![Drawn input stage](doc/estrab_input_layout.png)
 
