@@ -1,4 +1,4 @@
-ESTRAB Zener drain-hold loop after a follower step near each rail
+ESTRAB Zener drain-hold loop after follower steps near each rail
 .include $ROOT/circuits/estrab_amp.spice
 .include $ROOT/circuits/estrab.spice
 
@@ -8,8 +8,8 @@ ibias vdd ibias 10u
 vmidsrc vmidsrc 0 {vdd/2}
 rmid vmidsrc vmid 1k
 
-* 20 mV step with 10 ns edges through 1 kohm
-vstep src 0 pulse(0.2 0.22 0.5u 10n 10n 1 2)
+* input levels through 1 kohm, its PWL written in the control block
+vstep src 0 0
 rsrc src inp 1k
 
 * 20 pF and 10 kohm to VDD/2
@@ -24,31 +24,65 @@ xdut vdd 0 inp out out vmid ibias vdd 0 0 0 0 0 0 0 0 vdd cmp estrab
 .control
 set num_threads=1
 save v(xdut.xamp.xinput.zd)
-let levels = vector(6)
-let levels[0] = 0.1
-let levels[1] = 0.2
-let levels[2] = 0.3
-let levels[3] = supply - 0.32
-let levels[4] = supply - 0.22
-let levels[5] = supply - 0.12
+
+* ten input levels from each rail to 0.3 V inside it, 4.5 us each, entered by a 10 ns step
+let levels = vector(10)
+let levels[0] = 0
+let levels[1] = 0.05
+let levels[2] = 0.1
+let levels[3] = 0.2
+let levels[4] = 0.3
+let levels[5] = supply - 0.3
+let levels[6] = supply - 0.2
+let levels[7] = supply - 0.1
+let levels[8] = supply - 0.05
+let levels[9] = supply
+let span = 4.5e-6
+let points = vector(40)
+let k = 0
+while k < 10
+  let j = 4*k
+  let points[j] = k*span
+  let points[j+1] = levels[k] - 0.02
+  if k > 0
+    let points[j+1] = levels[k-1]
+  end
+  let points[j+2] = k*span + 10e-9
+  let points[j+3] = levels[k]
+  let k = k + 1
+end
+let points[0] = 0.5e-6
+let points[2] = 0.51e-6
+let start = levels[0] - 0.02
+if start < 0
+  let start = 0
+end
+let points[1] = start
+* At VDD the Zener PMOS is nearly off and ZD settles over about 10 us, so the last level is
+* held three times as long.
+let stop = 12*span
+alter vstep dc = $&start
+alter @vstep[pwl] = points
+tran 5n $&stop 0 20n
+
+* Take the peak-to-peak of ZD over the last 1 us of each level, long after its step
+* A limit cycle of this loop runs at 0.7 MHz to 3.2 MHz, so 1 us holds at least one period.
 let worst = 0
 let k = 0
-while k < 6
-  let low = levels[k]
-  let high = low + 0.02
-  alter @vstep[pulse] = [ $&low $&high 0.5e-6 10e-9 10e-9 1 2 ]
-  tran 5n 6.5u 0 20n
-
-  * Take the peak-to-peak of ZD over the last 1 us, long after the step has settled
-  * A limit cycle of this loop runs at 0.7 MHz to 3.2 MHz, so 1 us holds at least one period.
-  meas tran zd_max max v(xdut.xamp.xinput.zd) from=5.5u to=6.5u
-  meas tran zd_min min v(xdut.xamp.xinput.zd) from=5.5u to=6.5u
+while k < 10
+  let to = (k + 1)*span
+  if k = 9
+    let to = stop
+  end
+  let from = to - 1e-6
+  meas tran zd_max max v(xdut.xamp.xinput.zd) from=$&from to=$&to
+  meas tran zd_min min v(xdut.xamp.xinput.zd) from=$&from to=$&to
   let ripple = (zd_max - zd_min)*1e3
-  echo "input $&low V: ZD between $&zd_min V and $&zd_max V, ripple $&ripple mV"
+  let level = levels[k]
+  echo "input $&level V: ZD between $&zd_min V and $&zd_max V, ripple $&ripple mV"
   if ripple > worst
     let worst = ripple
   end
-  destroy all
   let k = k + 1
 end
 echo "zd_ripple_mv = $&worst"
