@@ -34,13 +34,14 @@ XMFNL AL VBN BL VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.3 ad=46.4 as=46.4 pd=3
 XMOP OUT GP VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.18 ad=104.4 as=104.4 pd=720.58 ps=720.58
 XMON OUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=250 l=0.25 ad=72.5 as=72.5 pd=500.58 ps=500.58
 
-* Miller compensation, 1.35 pF a side
-* The nulling resistors (about 8 kohm) place a left-half-plane zero near 15 MHz. Do not lengthen
-* them: with fast transistors and slow passives at -40 C the zero falls under the crossover, the
-* loop gain flattens, and at 30 squares the margin fell to 34 deg at 1.98 V.
-XCP CP OUT sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+* Miller compensation, 1.46 pF a side
+* The capacitors are 27 um square for 61 deg at ss, -40 C, 1.62 V on the drawn stage, which leaves
+* 5.3 MHz at ss, 85 C, 1.98 V. The nulling resistors (about 8 kohm) place a left-half-plane zero
+* near 15 MHz. Do not lengthen them: with fast transistors and slow passives at -40 C the zero
+* falls under the crossover, and at 28 squares the margin there fell to 42 deg at 1.98 V.
+XCP CP OUT sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XRP CP GP VSS sky130_fd_pr__res_high_po w=1 l=24
-XCN CN OUT sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCN CN OUT sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XRN CN GN VSS sky130_fd_pr__res_high_po w=1 l=24
 
 * output off while EN is low

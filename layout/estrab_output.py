@@ -12,7 +12,7 @@ box = canvas.box
 XMR1 = (4.9, 0.18, 1)
 XMR3 = (10, 0.25, 1)
 XMON = (250, 0.25, 12)
-MILLER = (26, 26)
+MILLER = (27, 27)
 NULLING = (1, 24)
 
 XMOP = (360, 0.18, 12)
