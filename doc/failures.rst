@@ -215,3 +215,38 @@ Output stage ports on the NMOS tracks
 -------------------------------------
 
 The first placement of the output stage put the NMOS row's VSS track 0.5 um from the GN port at 31.7 um, so the port's met1 stub met it on its way to the GN column, which the layout script refuses before it writes the GDS. The NMOS row is now raised until its GN track lies at the port's height, and its BL track four levels above lies at the BL port's 34.1 um. Shown by ``python3 layout/estrab_output.py`` on 2026-12-21.
+
+Output current at the rails set by barrier lowering
+---------------------------------------------------
+
+With the output near ground at ff, -40 C, 1.98 V the follower's output devices carried 407 uA without load current against 185 uA at VDD/2, and 516 uA once the output NMOS was made lvt. The output PMOS at 0.15 um then sees 1.8 V of VSD, and barrier lowering makes it much stronger than its diode-connected copy XMR1 at the same VSG, so the floating PMOS takes the whole branch current and the NMOS loop starves its floating NMOS. The output PMOS and XMR1 are now 0.18 um long (360 um wide), which holds the current between 96 uA and 246 uA over 0.1 V to 1.88 V at that corner. Shown by a development deck that sweeps the follower over the output range with the load returned to the input level, on 2026-12-21.
+
+Floating pair starved at slow and cold
+--------------------------------------
+
+At ss, -40 C, 1.62 V the PMOS reference stack (XMR1 over XMR2) leaves VBP under 0.1 V, so the floating PMOS carries tens of nA, and GP - GN fell to 45 mV at mid-rail and 7 mV at 1.5 V, which leaves the floating NMOS in triode. Three changes were tried, each on the same sweep: an lvt output NMOS and lvt XMR3, which lower GN by about 0.1 V, gave at least 71 mV but let the current at the rails run away at ff, -40 C (first note above); the output PMOS and XMR1 at 0.2 um gave 32 mV; at 0.18 um they gave 44 mV, and with the floating PMOS at 0.2 um (next note) 42 mV. The least GP - GN over the output range is now 42 mV at ss_cold, 1.62 V against the 80 mV (four thermal voltages at -40 C) of the class_ab_headroom row, and at least 155 mV at every other corner and supply. It stays in signoff/pending. The NMOS loop still holds the output current there between 48 uA and 132 uA. Shown by ``signoff sim signoff/estrab.toml iq --corner ss_cold --at vdd=1.62`` on 2026-12-21.
+
+Output stage driven while disabled
+----------------------------------
+
+With EN low, GP and GN sat near 0.1 V and the output PMOS drove OUT to VDD, because VBN was left floating high and the floating NMOS joined GP to GN against the two 1 um gate clamps. VBP and VBN are now clamped off as well (XMD3, XMD4). The disable bench then read 4.6 uA at ff, 85 C, 1.62 V before any enable and 10.9 uA at 1.98 V after a disable: the 0.15 um floating PMOS holds the whole supply with VSG = 0 and leaked 8.4 uA. It and its copies are now 0.2 um long (1.6 nA). A further 1.0 uA at every corner flowed through the Zener return mirror after a disable, because the hold amplifier's output ZM kept its level once its tail was off. The input stage now clamps ZM through XMZD on a new ENB port. Shown by ``signoff sim signoff/estrab.toml disable`` at every corner on 2026-12-21.
+
+Gain at 0.1 V from ground, fast and hot
+---------------------------------------
+
+The loop bench reaches 0.1 V from each rail, and at ff, 85 C, 1.62 V the follower's loop gain at 0.1 V is 64.4 dB against the 70 dB of dc_gain (71.5 dB at 0.3 V, 80 dB at mid-rail). At 0.1 V the output NMOS sinks about 170 uA with 0.1 V of VDS, about three thermal voltages at 85 C, so it is not saturated. Three changes were tried on the schematic: the output NMOS at 400 um gave 63.3 dB, the NMOS cascodes at 80/4 gave 65.6 dB, the folding sinks at 40/6 gave 65.1 dB, and the output NMOS at 350/0.35 gave 60.8 dB. The row stays in signoff/pending with the figure. Shown by ``signoff sim signoff/estrab.toml loop --corner ff_hot --at vdd=1.62`` on 2026-12-21.
+
+Operating points through gmin stepping
+--------------------------------------
+
+Every operating point of the buffer goes through dynamic gmin stepping, and every point of the trim bench's DC sweeps as well (28 in one trim sample's log, which takes 76 s on a loaded machine: 17 s to read the offset at three common modes, 44 s for the seven-point bit sweep). Direct Newton iteration fails from a zero start in three places: the L = 0.15 um enable inverter of the bias block driving its L = 0.15 um clamp (a bench of those four devices and the reference diode needs gmin stepping, and converges directly with either at 0.5 um), the switch block's gate drivers (FT, HT, HB), and the Zener hold loop with the folding nodes (ZS, ZQ, SN, TRIMP, TRIMN). Three remedies were tried: the bias block's enable devices and the switch and latch logic at 0.5 um removed none of the stepping in the whole buffer; a .nodeset on the five hold-loop nodes and the three gate-driver nodes at their exact operating point let one operating point converge directly in 71 iterations, but from any other code or common mode, or on the next sweep point, the stepping returned; and breaking the hold loop with a fixed ZM only cut the iterations from 1219 to 718. The cause is therefore not one node, and the stepping stays, listed in signoff/pending. A trim sample's CPU time is unchanged. Shown by development decks on the trim bench's netlist at tt, sample 1, on 2026-12-21.
+
+Step overshoot set by the time step
+-----------------------------------
+
+The step bench's largest time step of 20 ns read 13.7% at ss, -40 C, 1.62 V, where 4 ns, 2 ns and 1 ns steps read 14.8%, 14.4% and 14.3%. The steps now run as one sequence with 2 ns steps and one operating point, and the worst segment is rerun at 1 ns, so that the bench shows its own convergence (0.04 points there). Shown by ``signoff sim signoff/estrab.toml step --corner ss_cold --at vdd=1.62`` with each largest step on 2026-12-21.
+
+Zener drain settling read as ripple at VDD
+------------------------------------------
+
+Run to the rails, the zener bench read 12.5 mV of ripple at ss, -40 C with the input at VDD. The waveform is a monotonic settling of ZD over about 10 us, because the Zener PMOS is nearly off there, not a limit cycle. The last level is now held 13.5 us before its 1 us window, and the worst reading is 0.18 mV (tt). Shown by ``signoff sim signoff/estrab.toml zener`` at every corner on 2026-12-21.

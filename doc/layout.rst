@@ -390,7 +390,7 @@ At tt the drawn block gives 25.2 uA on the PB line against 26.6 uA from the sche
 Output stage
 ------------
 
-The output stage is drawn by layout/estrab_output.py into build/gds/estrab_output.gds when you run ``make layout``. The cell is 89.7 um wide and 94.6 um tall (8481 um2, ``signoff run signoff/estrab_output.toml -j 2`` on 2026-12-21), as tall as the summing stage, so the bias block lies along both top edges. Three rows are stacked between the VSS rail at the bottom and the VDD rail at the top: the NMOS arrays, a small row with the enable clamps, and the PMOS arrays. The Miller capacitors and the nulling resistors take the right-hand part of the cell. The sizes that the schematic may still change (XMR1, XMR3, XMON, the MIM's w and l, the resistor's w and l) are named at the top of the script, and the finger widths follow from them.
+The output stage is drawn by layout/estrab_output.py into build/gds/estrab_output.gds when you run ``make layout``. The cell is 91.7 um wide and 94.6 um tall (8671 um2, ``signoff run signoff/estrab_output.toml`` on 2026-12-21, with the Miller capacitors at 27 um square), as tall as the summing stage, so the bias block lies along both top edges. Three rows are stacked between the VSS rail at the bottom and the VDD rail at the top: the NMOS arrays, a small row with the enable clamps, and the PMOS arrays. The Miller capacitors and the nulling resistors take the right-hand part of the cell. The sizes that the schematic may still change (XMR1, XMR3, XMON, the MIM's w and l, the resistor's w and l) are named at the top of the script, and the finger widths follow from them.
 
 .. figure:: estrab_output_layout.png
 
@@ -405,10 +405,10 @@ Every finger is at least 7 um wide, in the kit's W >= 7 um model bin, except XMR
      - Fingers
      - Arrangement
    * - XMFPL, XMFP (floating PMOS pair and its copy)
-     - 10 of 30 um by 0.15 um each, and a dummy at each end
+     - 10 of 30 um by 0.2 um each, and a dummy at each end
      - two arrays mirrored about the line between them, each in its own n-well on its source (AL, GP), the dummies on the well's net
    * - XMR2 (PMOS reference on XMFP)
-     - 8 of 28.1 um by 0.15 um
+     - 8 of 28.1 um by 0.2 um
      - its own n-well on XP, beside XMFP
    * - XMR1, XMOP (PMOS reference and output device)
      - XMR1 1 of 4.9 um, XMOP 12 of 30 um, both 0.18 um long
@@ -424,7 +424,7 @@ The source and drain tracks of a row run on met1 above it and its gate tracks be
 
 li1 is used along the contacted stripes and ring sides and for hops of at most 5.0 um between them and the metal, and stripes of fingers shorter than their row's tallest are strapped on met1. The longest li1 shape is 36.3 um, a 30 um stripe of XMFPL with the hop to its AL track (measured on build/gds/estrab_output.gds with klayout.db on 2026-12-21).
 
-The table gives the total wiring capacitance of each net in build/extracted/estrab_output.spice after ``signoff extract signoff/estrab_output.toml estrab_output`` on 2026-12-21. The whole cell carries 688 fF of wiring capacitance. GP carries more than GN because it runs the length of the XMOP gate track and out to XRP, and AL and BL each include 31 fF of coupling between the interleaved 30 um stripes of XMFPL. CP and CN each include 60 fF to OUT from the top plate's met4 over the bottom plate, which adds to the Miller capacitance. OUT carries 286 fF, of which 152 fF lies between its buses and strap and the supplies and 120 fF is the coupling to CP and CN.
+The table gives the total wiring capacitance of each net in build/extracted/estrab_output.spice after ``signoff extract signoff/estrab_output.toml estrab_output`` on 2026-12-21. The whole cell carries 704 fF of wiring capacitance. GP carries more than GN because it runs the length of the XMOP gate track and out to XRP, and AL and BL each include 31 fF of coupling between the interleaved 30 um stripes of XMFPL. CP and CN each include 65 fF to OUT from the top plate's met4 over the bottom plate, which adds to the Miller capacitance. OUT carries 298 fF, of which 130 fF is the coupling to CP and CN.
 
 .. list-table:: Extracted capacitance of the twin nets
    :header-rows: 1
@@ -434,19 +434,19 @@ The table gives the total wiring capacitance of each net in build/extracted/estr
      - Twin
      - Capacitance
    * - GP
-     - 103.4 fF
+     - 104.4 fF
      - GN
-     - 80.7 fF
+     - 79.5 fF
    * - AL
-     - 83.3 fF
+     - 84.1 fF
      - BL
-     - 59.5 fF
+     - 58.2 fF
    * - CP
-     - 64.0 fF
+     - 69.2 fF
      - CN
-     - 64.1 fF
+     - 69.2 fF
    * - OUT
-     - 285.6 fF
+     - 297.7 fF
      -
      -
 
@@ -518,3 +518,41 @@ With the output stage's layout named in signoff/estrab.toml, the loop bench at 1
      - 65.5 dB (0.1 V)
      - 6.26 MHz (0.3 V)
      - 88.4 deg (0.81 V)
+
+Centroids of the other blocks
+-----------------------------
+
+The tables give the distance between the gate centroids of each matched set's devices, from ``python3 layout/notes.py CELL`` after ``make layout`` and ``signoff extract`` on 2026-12-21. The folding sinks are one two-finger unit each (a common-centroid pair would need fingers in another model bin), the NB mirror spans the bias block's whole NMOS row with its narrow XM11 and XM13 at the ends, and each reference of the output stage sits at the end of its output device's array, so those sets are side by side rather than common-centroid.
+
+.. rubric:: estrab_fold
+
+===============  =======  ====================
+Matched set      Devices  Centroid offset (um)
+===============  =======  ====================
+folding sources  XM1 XM2  0.000
+PMOS cascodes    XM3 XM4  0.000
+NMOS cascodes    XM5 XM6  0.000
+folding sinks    XM7 XM8  6.580
+===============  =======  ====================
+
+.. rubric:: estrab_bias
+
+==================================  =========================  ====================
+Matched set                         Devices                    Centroid offset (um)
+==================================  =========================  ====================
+reference diode and NMOS tail line  XM0 XM4                    0.000
+NB mirror                           XM0 XM4 XM6 XM8 XM11 XM13  21.191
+PB pair                             XM3 XM12                   2.000
+PF pair                             XM5 XM9                    0.000
+==================================  =========================  ====================
+
+.. rubric:: estrab_output
+
+==============================  ==========  ====================
+Matched set                     Devices     Centroid offset (um)
+==============================  ==========  ====================
+floating PMOS and its copy      XMFP XMFPL  9.550
+floating NMOS and its copy      XMFN XMFNL  0.000
+PMOS reference and output PMOS  XMR1 XMOP   13.442
+NMOS reference and output NMOS  XMR3 XMON   7.609
+==============================  ==========  ====================

@@ -25,6 +25,33 @@ BLOCKS = {
             ("Zener current return", ["XMZ3", "XMZ4"]),
         ],
     },
+    "estrab_fold": {
+        "twins": [("FPL", "FPR"), ("FNL", "FNR"), ("AL", "GP"), ("BL", "GN")],
+        "sets": [
+            ("folding sources", ["XM1", "XM2"]),
+            ("PMOS cascodes", ["XM3", "XM4"]),
+            ("NMOS cascodes", ["XM5", "XM6"]),
+            ("folding sinks", ["XM7", "XM8"]),
+        ],
+    },
+    "estrab_bias": {
+        "twins": [("PB", "PF"), ("CASP", "CASN")],
+        "sets": [
+            ("reference diode and NMOS tail line", ["XM0", "XM4"]),
+            ("NB mirror", ["XM0", "XM4", "XM6", "XM8", "XM11", "XM13"]),
+            ("PB pair", ["XM3", "XM12"]),
+            ("PF pair", ["XM5", "XM9"]),
+        ],
+    },
+    "estrab_output": {
+        "twins": [("GP", "GN"), ("AL", "BL"), ("cp", "cn")],
+        "sets": [
+            ("floating PMOS and its copy", ["XMFP", "XMFPL"]),
+            ("floating NMOS and its copy", ["XMFN", "XMFNL"]),
+            ("PMOS reference and output PMOS", ["XMR1", "XMOP"]),
+            ("NMOS reference and output NMOS", ["XMR3", "XMON"]),
+        ],
+    },
 }
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
