@@ -172,3 +172,88 @@ The new Zener is a change of architecture, so it was reviewed again against the 
      - minor
      - The standing current holds ZD at 0.2 V to 0.3 V at every corner.
      - zener bench (ZD levels printed in its log)
+
+Review of the signed-off buffer
+-------------------------------
+
+The signed-off buffer was read and run again as a tape-out review would, block by block and with held-out runs, and findings 21 to 34 of the Design review of the ESTRAB plan came from it. Findings 21, 24, 30 and 34 belong to the calibration work of the next version (the plan's section "Beyond the specification") and are not changed yet. The figures of the other rows come from ``signoff sim`` and ``signoff run`` of the drawn and extracted blocks on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The trim unit is a fixed 49 nA while the pairs' Gm falls from 208 uS at ss_cold to 155 uS at ss_hot, so a code found cold leaves 11 of 40 samples above 0.6 mV at 27 C.
+     - the main figure holds only at the temperature of the last enable
+     - Not changed yet: a trim unit that tracks Gm, with its review, is the next version's work.
+     - none yet
+   * - 22
+     - 80 fF more on GP and GN and 40 fF more on AL and BL took the phase margin at ss_cold, 1.62 V from 57.0 deg to 56.0 deg, with the output stage still a schematic.
+     - blocks phase_margin once drawn
+     - All four leaves of the signal path are drawn and extracted, the nets between them carry floor-plan wire capacitors, and the Miller capacitors were re-centred at 27 um square for 61.6 deg at ss_cold, 1.62 V on the drawn blocks.
+     - loop bench on the extracted leaves (phase_margin), output_gm_drawn
+   * - 23
+     - At ss_cold, 1.62 V the PMOS reference stack leaves VBP at 0.085 V, GP - GN is 45 mV and the floating NMOS is in triode from 0.8 V up.
+     - risks phase_margin and iq_output_spread
+     - lvt output NMOS and reference, which lower GN by about 0.1 V, and a 0.18 um output PMOS and reference against barrier lowering. GP - GN is now at least 42 mV there (155 mV elsewhere), short of the 80 mV row, which stays pending with three recorded attempts.
+     - iq bench at both supply ends over 0.1 V to VDD - 0.1 V (iq_output_spread, iq_output_range, class_ab_headroom)
+   * - 24
+     - After the mid-rail trim, 52 of 80 rail points of the tt samples lie above 0.6 mV, and 17 are worse than before trim.
+     - the calibration's benefit is lost over much of the input range
+     - Not changed yet: the two-point trim mode is the next version's work.
+     - none yet
+   * - 25
+     - The loop bench stopped 0.2 V from each rail.
+     - risks dc_gain over the output range
+     - The loop bench reads seven common modes from 0.1 V to VDD - 0.1 V. It finds 64.4 dB at 0.1 V at ff_hot, 1.62 V, where the output NMOS is out of saturation. Four sizings were tried without reaching 70 dB, and dc_gain stays pending with its figure.
+     - loop bench (dc_gain)
+   * - 26
+     - The step bench's largest time step of 20 ns set the overshoot.
+     - the row measured the simulator
+     - The steps run on 2 ns steps and the worst is rerun at 1 ns; the two differ by hundredths of a point.
+     - step bench (step_overshoot, step_time_step)
+   * - 27
+     - The loop bench read only the first unity crossing.
+     - risks phase_margin
+     - It reads every crossing and takes the worst margin over all of them.
+     - loop bench (phase_margin, its crossings figure)
+   * - 28
+     - The drawn input stage's tracks were sorted by net name: unequal twins, INP coupling 13 fF into NB, 180 um port runs in li1.
+     - risks noise, headroom and common-mode coupling
+     - Tracks written by hand, twins mirrored about their common net, metal for every run, ports on the facing edges. INP and INN now carry 28.7 fF each, the longest li1 run is 1.05 um, and the cell is half its former area.
+     - layout notes (doc/layout.rst), gm_flat_drawn
+   * - 29
+     - XMZC sat in its own array at another finger width, and INP's fingers lay nearer the edges than INN's.
+     - risks gm_flat on silicon, offset
+     - XMZC is one 13 um finger at the end of the PMOS tail's array, beside a dummy, and each pair's halves have the same edge distances. XMZC stays 10.3 um off the tail's centroid, since one finger cannot sit at its centre.
+     - layout notes, gm_flat_drawn
+   * - 30
+     - EN is sampled without a synchroniser, and a clock stopped while EN is low leaves DONE high.
+     - risks calibration in a real microcontroller
+     - Not changed yet: the synchronised enable is the next version's work.
+     - none yet
+   * - 31
+     - Every operating point needs gmin stepping.
+     - performance
+     - Not removed. The stepping comes from three places at once (the bias block's short enable devices, the switch's gate drivers and the Zener hold loop), and three remedies left it in place. Recorded in the failure log and listed in signoff/pending.
+     - none
+   * - 32
+     - The Zener hold loop within 0.1 V of a rail was in no bench.
+     - risks gm and stability at the rails
+     - The zener bench steps the input from each rail to 0.3 V inside it, and the ripple stays under 0.2 mV at every corner.
+     - zener bench (zener_hold_ripple)
+   * - 33
+     - With EN low, the output PMOS drove OUT to VDD and the buffer drew about 200 uA.
+     - a disabled buffer drives its net
+     - VBP, VBN, GP and GN are clamped off, the floating PMOS is 0.2 um long against its leakage, and the Zener hold amplifier's output is clamped. The disabled current is under 0.6 uA at every corner, with OUT left at the load's level.
+     - disable bench (disable_current)
+   * - 34
+     - Sample k is a different draw in the cal, trim and latch decks, and model_code is judged only on the nominal device.
+     - model_code shown at midscale only
+     - Not changed yet: one draw a sample in every deck is the next version's work.
+     - none yet
