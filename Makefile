@@ -11,7 +11,7 @@ export TMPDIR ?= /tmp
 
 .PHONY: all rtl cal sim trim signoff test crossings clean logic flow flow-png
 
-all: rtl layout
+all: rtl layout extracted
 
 # compiled search logic for d_cosim
 rtl: build/rtl/estrab_cal.vvp
@@ -27,6 +27,16 @@ layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/arrays.py
 	$(LAYOUT_PYTHON) layout/$*.py
+
+# extracted drawn blocks, parallel fingers merged, for the buffer's benches
+# Each finger of the extraction is an instance of its own, and the simulator expands every
+# instance in every run, so identical fingers are joined into one instance with m.
+.PHONY: extracted
+extracted: layout
+	for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell -j 1 > build/extracted_$$cell.log 2>&1 || { cat build/extracted_$$cell.log; exit 1; }; \
+	  $(PYTHON) layout/fingers.py $$cell || exit 1; \
+	done
 
 # pictures of the drawn blocks
 .PHONY: layout-png

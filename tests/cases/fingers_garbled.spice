@@ -1,0 +1,4 @@
+* a transistor line cut short
+.subckt cell VDD VSS A G
+X0 A G VSS VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=0.5 ps w=2 l=1
+.ends cell
