@@ -56,7 +56,7 @@ Pins
      - 10 uA bias reference, sourced into the pin
    * - EN
      - digital in
-     - turns the bias on when high, and starts a calibration through estrab_cal
+     - turns the bias on when high, and starts a calibration through estrab_cal; while EN is low every gate of the output stage is clamped off, OUT is high-impedance and the buffer draws under 1 uA beyond the IBIAS reference (disable_current in the table)
    * - CAL
      - digital in
      - calibration mode, from estrab_cal
@@ -285,14 +285,14 @@ You can read from this picture how flat the input stage is across the common-mod
 
    Loop gain of the follower at VDD/2 common mode, magnitude and phase, with the unity-gain frequency and phase margin in the legend.
 
-You can read the dominant pole from the magnitude and the phase margin at the crossing. The rows take the worst over five common modes, so their figures are lower than the mid-rail ones shown here.
+You can read the dominant pole from the magnitude and the phase margin at the crossing. The rows take the worst over seven common modes from 0.1 V to VDD - 0.1 V and over every unity crossing, so their figures are lower than the mid-rail ones shown here. The gain falls at 0.1 V from ground, where the output NMOS sinks the load current with 0.1 V across it.
 
 .. figure:: plots/step.png
    :width: 100%
 
-   Follower response to a 50 mV step at VDD/2 through 1 kohm into the full load.
+   Follower response to the worst of the step bench's edges at each corner, through 1 kohm into the full load, simulated at 1 ns steps.
 
-You can read the overshoot and settling of the closed loop from this picture. The step_overshoot row takes the worst of this step, four other common modes and a large step.
+You can read the overshoot and settling of the closed loop from this picture. The step bench runs 50 mV steps at five common modes and one 0.2 V to VDD - 0.2 V step on 2 ns time steps, and reruns the worst edge at 1 ns (step_time_step in the table gives the difference).
 
 .. figure:: plots/calibration.png
    :width: 100%
@@ -339,12 +339,51 @@ The model bench takes these figures from block simulations at each corner, and c
 Layout
 ------
 
-The input stage (estrab_input, with both pairs, their tails, the Zener and its mirrors) is drawn by a klayout.db script with tracks written for the cell. Each matched set is placed between dummies, and the twin nets are mirrored about their common net. In ``signoff run signoff/estrab_input.toml -j 2`` on 2026-12-21, with the tracks redrawn and the ZM clamp and ENB port added, the block measured 103.0 um by 65.1 um (6,710 um2), had zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matched its schematic in LVS. Extraction adds 965 fF of wiring capacitance, which every bench of the buffer simulates. The figures in the tables of this datasheet come from the CI run on the layout before the tracks were redrawn.
+The whole signal path is drawn: the input stage (estrab_input), the summing stage (estrab_fold), the bias block (estrab_bias) and the output stage (estrab_output, with its MIM Miller capacitors and res_high_po nulling resistors). Each is drawn by its own klayout.db script with tracks written for the cell, each matched set between dummies and the twin nets mirrored about their common net, and each has a sign-off configuration of its own with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match and one row on the block alone. Every bench of the buffer simulates the four extracted blocks, with the parallel fingers of each extraction joined into one instance, and the nets between the abutted blocks carry floor-plan wire capacitors. doc/layout.rst gives each block's area, twin capacitances, centroid offsets and longest li1 run.
+
+.. list-table:: Drawn blocks (``make layout``, 2026-12-21)
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Wiring capacitance
+     - Row of its own
+   * - estrab_input
+     - 103.0 um by 65.1 um
+     - 965 fF
+     - gm_flat_drawn
+   * - estrab_fold
+     - 45.5 um by 94.6 um
+     - 432 fF
+     - fold_rout_drawn
+   * - estrab_bias
+     - 79.6 um by 49.7 um
+     - 350 fF
+     - bias_lines_drawn
+   * - estrab_output
+     - 91.7 um by 94.6 um
+     - 704 fF
+     - output_gm_drawn
 
 .. figure:: estrab_input_layout.png
    :width: 100%
 
    Drawn input stage, from ``make layout-png``.
+
+.. figure:: estrab_fold_layout.png
+   :width: 50%
+
+   Drawn summing stage.
+
+.. figure:: estrab_bias_layout.png
+   :width: 70%
+
+   Drawn bias block.
+
+.. figure:: estrab_output_layout.png
+   :width: 80%
+
+   Drawn output stage.
 
 The search logic is hardened alone through the kit's OpenROAD flow on sky130hd, read with slang, at the 1 MHz clock with a 5% derate. It is timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, and its routed violations and slack are the flow rows of the table.
 
@@ -357,4 +396,6 @@ Known limits
 ------------
 
 - The input noise at 10 kHz misses the stretch limit of 40 nV/rtHz at typical (input_noise in the table). The row gates nothing. The figure is from ``.noise`` on the buffer as a follower at its pins.
+- At ff, 85 C and 1.62 V the open-loop gain at 0.1 V from ground is 64.4 dB, short of the 70 dB of dc_gain, which the sign-off lists as pending. From 0.3 V up it is at least 71.5 dB there.
+- At ss, -40 C and 1.62 V the floating class-AB pair has only about 42 mV across it near the top of the output range, so the floating NMOS is not saturated there (class_ab_headroom, pending). The output devices' current still stays within a factor of two of its mid-rail value over the output range (iq_output_range).
 - The offset is trimmed at VDD/2 only. At 0.2 V from either rail the residual is larger (offset_after_low and offset_after_high in the table), because each pair has its own offset and the trim corrects their mix at mid-rail.
