@@ -30,7 +30,7 @@ build/gds/%.gds: layout/%.py layout/arrays.py
 
 # extracted drawn blocks, parallel fingers merged, for the buffer's benches
 # Each finger of the extraction is an instance of its own, and the simulator expands every
-# instance in every run, so identical fingers are joined into one instance with m.
+# instance in every run, so identical fingers are joined into one instance with m and mult.
 .PHONY: extracted
 extracted: layout
 	for cell in $(DRAWN); do \

@@ -46,7 +46,12 @@ def fet_key(words):
 
 
 def merge(text, cell):
-    """The netlist with every set of identical parallel fingers of cell as one instance with m."""
+    """The netlist with every set of identical parallel fingers of cell as one instance.
+
+    m multiplies the instance, and mult, which the kit's models take for the device's
+    multiplicity, scales its mismatch by 1/sqrt(mult), so that the one draw of the joined
+    fingers has the spread of the separate draws of the fingers it replaces.
+    """
     out, groups, inside, found = [], None, False, False
     for line in logical_lines(text):
         words = line.split()
@@ -60,7 +65,7 @@ def merge(text, cell):
             continue
         if inside and words and words[0].lower().startswith(".ends"):
             for first, count in groups.values():
-                out.append(first + (f" m={count}" if count > 1 else ""))
+                out.append(first + (f" m={count} mult={count}" if count > 1 else ""))
             inside = False
             out.append(line)
             continue

@@ -22,6 +22,7 @@ def fets(text, cell):
             inside = words[1] == cell
         elif inside and words and words[0].startswith("X") and "fet" in line:
             params = dict(word.split("=") for word in words[6:])
+            assert params.get("m", "1") == params.get("mult", "1")
             found.append((tuple(words[1:5]), int(params.get("m", 1)), params["w"]))
     return found
 
