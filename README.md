@@ -2,7 +2,7 @@
 
 ESTRAB is a rail-to-rail input, class-AB output buffer amplifier for the analog front of a SKY130 microcontroller. It drives ADC inputs and buffers DAC outputs from a 1.62 V to 1.98 V supply over -40 C to 85 C, into 20 pF in parallel with 10 kohm returned to VDD/2. Each time it is enabled it measures and trims its own input offset with a 6-bit current DAC, a StrongARM latch and a successive-approximation search written in SystemVerilog, so its main figure is the residual offset after calibration (0.6 mV at VDD/2).
 
-The input stage is a pair of complementary differential pairs (nfet_01v8_lvt and pfet_01v8) held at constant gm by an electronic Zener, which fixes the sum of the two pairs' gate-source voltages across the common-mode range. Each Zener device is a copy of its pair's device at the pair's current density at the mid-rail split, so the split is a ratio of widths at every corner, and a small amplifier holds the Zener PMOS drain at the folding level where the pair's drains sit. A folded cascode summing stage drives a Miller-compensated class-AB output stage with floating class-AB control. The trim current enters the summing stage at its NMOS-side folding nodes. The input stage is drawn by a klayout.db script, and every bench of the buffer simulates its extracted netlist.
+The input stage is a pair of complementary differential pairs (nfet_01v8_lvt and pfet_01v8) held at constant gm by an electronic Zener, which fixes the sum of the two pairs' gate-source voltages across the common-mode range. Each Zener device is a copy of its pair's device at the pair's current density at the mid-rail split, so the split is a ratio of widths at every corner, and a small amplifier holds the Zener PMOS drain at the folding level where the pair's drains sit. A folded cascode summing stage drives a Miller-compensated class-AB output stage with floating class-AB control. The trim current enters the summing stage at its NMOS-side folding nodes. With EN low every gate of the output stage is clamped off, so OUT is left to its load and the buffer draws leakage only. The input stage, the summing stage, the bias block and the output stage are each drawn by a klayout.db script, and every bench of the buffer simulates their extracted netlists.
 
 ```
           INP --+                  +------------- estrab_amp ---------------------------+
@@ -99,6 +99,7 @@ Other targets:
 |---|---|
 | `make layout` | draws the input stage, the summing stage, the bias block and the output stage into build/gds/ |
 | `make layout-png` | redraws the picture of each drawn block in doc/ from its GDS |
+| `make extracted` | extracts each drawn block with `signoff extract` and joins its identical parallel fingers (layout/fingers.py) into build/extracted/CELL_merged.spice, the netlists that signoff/estrab.toml simulates |
 | `python3 layout/notes.py estrab_input` | prints the layout notes' figures from the GDS and the extracted netlist |
 | `make sim BENCH=loop CORNER=ss_hot` | runs one bench at one corner |
 | `make trim CORNER=ss_cold SAMPLES=40` | runs the trim bench over mismatch samples |
