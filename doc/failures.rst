@@ -250,3 +250,8 @@ Zener drain settling read as ripple at VDD
 ------------------------------------------
 
 Run to the rails, the zener bench read 12.5 mV of ripple at ss, -40 C with the input at VDD. The waveform is a monotonic settling of ZD over about 10 us, because the Zener PMOS is nearly off there, not a limit cycle. The last level is now held 13.5 us before its 1 us window, and the worst reading is 0.18 mV (tt). Shown by ``signoff sim signoff/estrab.toml zener`` at every corner on 2026-12-21.
+
+Summing stage output resistance at GN on the lvt output NMOS
+------------------------------------------------------------
+
+The summing stage's own row, fold_rout_drawn, read 2.35 Mohm at GN at ff, 85 C against its 5 Mohm, where the drawn block had given 8.12 Mohm before the output stage changed. The bench holds GP and GN at the levels of a reference follower in the same deck, and with the lvt output NMOS that level of GN is 0.456 V instead of about 0.53 V, so the NMOS cascode XM6 works with 75 mV less VDS. Three changes were tried on the schematic at that corner: the NMOS cascodes at 80/4 gave 2.63 Mohm, a CASN diode of 20 um (a lower CASN) gave 2.86 Mohm, and the cascodes at 80/2 gave 2.18 Mohm, against 2.61 Mohm unchanged. The row stays in signoff/pending with its figure. GP and GN are joined through the floating pair, so the stage keeps about 2.4 Mohm, and the buffer's gain at mid-rail at that corner is 80 dB. Shown by ``signoff sim signoff/estrab_fold.toml rout --corner ff_hot --schematic`` on copies of each change, on 2026-12-21.
