@@ -46,7 +46,7 @@ vlnb tnl 0 0.5
 * diode loads on the reference lines
 xdp dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=4.9 l=0.18 ad=1.421 as=1.421 pd=10.38 ps=10.38
 vaip dp irefp 0
-xdn dn dn 0 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xdn dn dn 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 vain irefn dn 0
 xdt dt dt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vait dt itrim 0

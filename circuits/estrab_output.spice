@@ -13,7 +13,7 @@ XMR2 VBP VBP XP XP sky130_fd_pr__pfet_01v8 w=225 l=0.2 ad=65.25 as=65.25 pd=450.
 * NMOS translinear reference
 * Low-threshold like the output NMOS, so that GN sits about 0.1 V lower and the floating pair keeps
 * its drain-source voltage at ss, -40 C, 1.62 V.
-XMR3 XN XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.25 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMR3 XN XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMR4 VBN VBN XN VSS sky130_fd_pr__nfet_01v8_lvt w=15.4 l=0.3 ad=4.466 as=4.466 pd=31.38 ps=31.38
 
 * floating class-AB pair

@@ -255,3 +255,8 @@ Summing stage output resistance at GN on the lvt output NMOS
 ------------------------------------------------------------
 
 The summing stage's own row, fold_rout_drawn, read 2.35 Mohm at GN at ff, 85 C against its 5 Mohm, where the drawn block had given 8.12 Mohm before the output stage changed. The bench holds GP and GN at the levels of a reference follower in the same deck, and with the lvt output NMOS that level of GN is 0.456 V instead of about 0.53 V, so the NMOS cascode XM6 works with 75 mV less VDS. Three changes were tried on the schematic at that corner: the NMOS cascodes at 80/4 gave 2.63 Mohm, a CASN diode of 20 um (a lower CASN) gave 2.86 Mohm, and the cascodes at 80/2 gave 2.18 Mohm, against 2.61 Mohm unchanged. The row stays in signoff/pending with its figure. GP and GN are joined through the floating pair, so the stage keeps about 2.4 Mohm, and the buffer's gain at mid-rail at that corner is 80 dB. Shown by ``signoff sim signoff/estrab_fold.toml rout --corner ff_hot --schematic`` on copies of each change, on 2026-12-21.
+
+Output current at ss_cold against bandwidth at ss_hot
+-----------------------------------------------------
+
+On the four extracted blocks the output devices carry 79.9 uA at VDD/2 at ss, -40 C, 1.62 V, under the 84.3 uA of iq_output_spread (89.7 uA with the output stage as a schematic). The NMOS class-AB reference XMR3 sets that current, and a narrower one raises it, but it also lowers the follower's first unity crossing at ss, 85 C, 1.98 V with the output at VDD - 0.1 V, where the output stage sources the load. Three widths were tried: 9 um gave 88.0 uA and 4.65 MHz, 9.5 um gave 83.7 uA and 4.99 MHz, and 9.7 um gave 82.2 uA and 5.10 MHz, against 5 MHz of unity_gain_bandwidth. No width meets both, so XMR3 stays at 10 um (5.26 MHz), and iq_output_spread stays in signoff/pending with its figure. Shown by ``signoff sim signoff/estrab.toml loop --corner ss_hot --at vdd=1.98`` and ``signoff sim signoff/estrab.toml iq --corner ss_cold --at vdd=1.62`` on copies with each width, on 2026-12-21.

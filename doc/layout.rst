@@ -417,7 +417,7 @@ Every finger is at least 7 um wide, in the kit's W >= 7 um model bin, except XMR
      - A 4 and B 8 of 20 um by 0.3 um, R 2 of 7.7 um by 0.3 um
      - D BBA R ABB D in two-finger units, each unit on its own diffusion, mirrored about XMR4
    * - XMR3, XMON (NMOS reference and output device)
-     - XMR3 1 of 9 um, XMON 12 of 20.8 um, both 0.25 um long
+     - XMR3 1 of 10 um, XMON 12 of 20.8 um, both 0.25 um long
      - one array, XMR3 at the end beside a VSS dummy of XMON
 
 The source and drain tracks of a row run on met1 above it and its gate tracks below it, with each twin pair placed on either side of the supply track: BL, GN, VDD or VSS, GP, AL in the PMOS row and AL, GN, VSS, GP, BL in the NMOS row, where GN and BL sit at their port heights. met2 columns at the left edge carry every net between the rows, with the VSS column between the GP and GN columns. The output devices do not use tracks. Each stripe of XMOP and XMON carries a met1 strap with mcons along its length, and via arrays join the straps to two met2 buses over each array, one for OUT and one for the supply. The supply buses run straight into the rails, which are 2 um of met1 and met2 with via arrays, and the OUT buses meet a 3 um wide met2 and met3 strap beside the arrays. A met3 band from that strap runs between the two MIM bottom plates to the OUT port, and it is the line about which XCP and XCN, and XRP and XRN, are mirrored. Each top plate leaves on met4 to the far head of its resistor, and the near heads join GP below the PMOS row and GN above the NMOS row through short met2 columns.
@@ -440,7 +440,7 @@ The table gives the total wiring capacitance of each net in build/extracted/estr
    * - AL
      - 84.1 fF
      - BL
-     - 58.3 fF
+     - 58.2 fF
    * - CP
      - 69.2 fF
      - CN
@@ -554,5 +554,5 @@ Matched set                     Devices     Centroid offset (um)
 floating PMOS and its copy      XMFP XMFPL  9.550
 floating NMOS and its copy      XMFN XMFNL  0.000
 PMOS reference and output PMOS  XMR1 XMOP   13.442
-NMOS reference and output NMOS  XMR3 XMON   7.973
+NMOS reference and output NMOS  XMR3 XMON   7.609
 ==============================  ==========  ====================

@@ -10,7 +10,7 @@ box = canvas.box
 
 # sizes that the schematic may still change: total width, length, fingers
 XMR1 = (4.9, 0.18, 1)
-XMR3 = (9, 0.25, 1)
+XMR3 = (10, 0.25, 1)
 XMON = (250, 0.25, 12)
 MILLER = (27, 27)
 NULLING = (1, 24)
