@@ -397,5 +397,5 @@ Known limits
 
 - The input noise at 10 kHz misses the stretch limit of 40 nV/rtHz at typical (input_noise in the table). The row gates nothing. The figure is from ``.noise`` on the buffer as a follower at its pins.
 - At ff, 85 C and 1.62 V the open-loop gain at 0.1 V from ground is 64.4 dB, short of the 70 dB of dc_gain, which the sign-off lists as pending. From 0.3 V up it is at least 71.5 dB there.
-- At ss, -40 C and 1.62 V the floating class-AB pair has only about 42 mV across it near the top of the output range, so the floating NMOS is not saturated there (class_ab_headroom, pending). The output devices' current still stays within a factor of two of its mid-rail value over the output range (iq_output_range).
+- At ss, -40 C and 1.62 V the floating class-AB pair has only about 50 mV across it near the top of the output range, and the output devices carry 80 uA at mid-rail (iq_output_spread, pending), so the floating NMOS is not saturated there (class_ab_headroom, pending). The output devices' current still stays within a factor of two of its mid-rail value over the output range (iq_output_range).
 - The offset is trimmed at VDD/2 only. At 0.2 V from either rail the residual is larger (offset_after_low and offset_after_high in the table), because each pair has its own offset and the trim corrects their mix at mid-rail.

@@ -200,7 +200,7 @@ The signed-off buffer was read and run again as a tape-out review would, block b
    * - 23
      - At ss_cold, 1.62 V the PMOS reference stack leaves VBP at 0.085 V, GP - GN is 45 mV and the floating NMOS is in triode from 0.8 V up.
      - risks phase_margin and iq_output_spread
-     - lvt output NMOS and reference, which lower GN by about 0.1 V, and a 0.18 um output PMOS and reference against barrier lowering. GP - GN is now at least 42 mV there (155 mV elsewhere), short of the 80 mV row, which stays pending with three recorded attempts.
+     - lvt output NMOS and reference, which lower GN by about 0.1 V, and a 0.18 um output PMOS and reference against barrier lowering. GP - GN is now at least 49.5 mV there (150 mV elsewhere), short of the 80 mV row, which stays pending with three recorded attempts. The output current at ss_cold, 1.62 V is 79.9 uA, under the 84.3 uA of iq_output_spread, which also stays pending, because a larger one takes the bandwidth at ss_hot under 5 MHz.
      - iq bench at both supply ends over 0.1 V to VDD - 0.1 V (iq_output_spread, iq_output_range, class_ab_headroom)
    * - 24
      - After the mid-rail trim, 52 of 80 rail points of the tt samples lie above 0.6 mV, and 17 are worse than before trim.

@@ -224,7 +224,7 @@ With the output near ground at ff, -40 C, 1.98 V the follower's output devices c
 Floating pair starved at slow and cold
 --------------------------------------
 
-At ss, -40 C, 1.62 V the PMOS reference stack (XMR1 over XMR2) leaves VBP under 0.1 V, so the floating PMOS carries tens of nA, and GP - GN fell to 45 mV at mid-rail and 7 mV at 1.5 V, which leaves the floating NMOS in triode. Three changes were tried, each on the same sweep: an lvt output NMOS and lvt XMR3, which lower GN by about 0.1 V, gave at least 71 mV but let the current at the rails run away at ff, -40 C (first note above); the output PMOS and XMR1 at 0.2 um gave 32 mV; at 0.18 um they gave 44 mV, and with the floating PMOS at 0.2 um (next note) 42 mV. The least GP - GN over the output range is now 42 mV at ss_cold, 1.62 V against the 80 mV (four thermal voltages at -40 C) of the class_ab_headroom row, and at least 155 mV at every other corner and supply. It stays in signoff/pending. The NMOS loop still holds the output current there between 48 uA and 132 uA. Shown by ``signoff sim signoff/estrab.toml iq --corner ss_cold --at vdd=1.62`` on 2026-12-21.
+At ss, -40 C, 1.62 V the PMOS reference stack (XMR1 over XMR2) leaves VBP under 0.1 V, so the floating PMOS carries tens of nA, and GP - GN fell to 45 mV at mid-rail and 7 mV at 1.5 V, which leaves the floating NMOS in triode. Three changes were tried, each on the same sweep: an lvt output NMOS and lvt XMR3, which lower GN by about 0.1 V, gave at least 71 mV but let the current at the rails run away at ff, -40 C (first note above); the output PMOS and XMR1 at 0.2 um gave 32 mV; at 0.18 um they gave 44 mV, and with the floating PMOS at 0.2 um (next note) 42 mV on the schematic. On the four extracted blocks the least GP - GN over the output range is 49.5 mV at ss_cold, 1.62 V against the 80 mV (four thermal voltages at -40 C) of the class_ab_headroom row, and at least 150 mV at every other corner and supply. It stays in signoff/pending. The NMOS loop still holds the output current there between 43 uA and 119 uA. Shown by ``signoff sim signoff/estrab.toml iq --corner ss_cold --at vdd=1.62`` on 2026-12-21.
 
 Output stage driven while disabled
 ----------------------------------
