@@ -22,60 +22,76 @@ The input stage is a pair of complementary differential pairs (nfet_01v8_lvt and
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit 0876dc3 on 2026-12-21 (`CI=true bash .ci/run`, which runs `signoff run signoff/estrab.toml` and `signoff run signoff/estrab_input.toml`; both verdicts were SIGNOFF PASS). Each is the worst over the corners that the row is judged at: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, fast passives), ss_hot (ss, 1.62 V, 85 C, slow passives), ff_cold (ff, 1.98 V, -40 C, fast passives) and ff_hot (ff, 1.62 V, 85 C, slow passives), and at both supply ends where the row sweeps them. In signoff/estrab.toml every bench that contains the input stage simulates its extracted layout (capacitance only), with the other blocks from their schematics, and `signoff` labels such runs "on the schematic". The Netlist column says which. The datasheet, doc/datasheet.rst, gives every row with its worst figure and range, with the pins, the calibration timing and the typical curves, and `make plots` rewrites its table and pictures from the last sign-off runs.
+Every figure below comes from the CI run on a clean clone of commit 41cc6c6 on 2026-12-21 (`CI=true bash .ci/run`, which runs `signoff run` on signoff/estrab.toml and on the configuration of each drawn block). Each is the worst over the corners that the row is judged at: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, fast passives), ss_hot (ss, 1.62 V, 85 C, slow passives), ff_cold (ff, 1.98 V, -40 C, fast passives) and ff_hot (ff, 1.62 V, 85 C, slow passives), and at both supply ends where the row sweeps them. The whole signal path is drawn: in signoff/estrab.toml every bench simulates the extracted input stage, summing stage, bias block and output stage (capacitance only, identical parallel fingers joined into one instance), with the trim DAC, the calibration gates and the latch from their schematics, and `signoff` labels such runs "on the schematic". The verdict of signoff/estrab.toml is SIGNOFF OPEN: the rows below marked pending are listed in signoff/pending with their figures, each after three recorded attempts (doc/failures.rst). The datasheet, doc/datasheet.rst, gives every row with its worst figure and range, with the pins, the calibration timing and the typical curves, and `make plots` rewrites its table and pictures from the last sign-off runs.
 
-| Row | Limit | Worst figure | Where | Netlist | Status |
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| residual_yield | at least 38 of 40 (0.95) | 40 of 40 | ss_cold, 40 samples | met |
+| offset_before_mid | no limit | -4.57 to 3.90 mV | tt 40 samples | reported |
+| offset_before_low | no limit | -4.39 to 4.52 mV | tt 40 samples | reported |
+| offset_before_high | no limit | -4.51 to 4.14 mV | tt 40 samples | reported |
+| offset_after_mid | no limit | -0.232 to 0.22 mV | tt 40 samples | reported |
+| offset_after_low | no limit | -1.89 to 1.79 mV | tt 40 samples | reported |
+| offset_after_high | no limit | -2.08 to 1.71 mV | tt 40 samples | reported |
+| gm_flat | at most 20 % | 16.7 % | ff_hot vdd=1.71 | met |
+| gm_low_supply | at least 60 % | 81.9 % | ff_hot vdd=1.62 | met |
+| dc_gain | at least 70 dB | 64.4 dB | ff_hot vdd=1.62 | pending |
+| unity_gain_bandwidth | at least 5 MHz | 5.26 MHz | ss_hot vdd=1.98 | met |
+| phase_margin | at least 55 deg | 61.6 deg | ss_cold vdd=1.62 | met |
+| swing_high | at most 100 mV | 14.4 mV | ss_hot vdd=1.62 | met |
+| swing_low | at most 100 mV | 5.94 mV | ss_hot vdd=1.62 | met |
+| quiescent_current | at most 400 uA | 288 uA | tt | met |
+| input_noise (stretch) | at most 40 nV/rtHz | 48.2 nV/rtHz | tt | unmet, gates nothing |
+| step_overshoot | at most 20 % | 12.4 % | ss_cold vdd=1.62 | met |
+| startup | at most 10 us | 0 us | tt | met |
+| calibration_typical | at most 0.6 mV | 0.067 mV | tt | met |
+| cal_cycles | at most 100 cycles | 97.5 cycles | ss_hot | met |
+| cal_residual | at most 0.6 mV | 0.225 mV | ff_hot | met |
+| model_offset | at most 0.15 mV | 0.022 mV | ff_hot | met |
+| model_code | at most 1 steps | 0 steps | tt | met |
+| logic_bench | at most 0 | 0 | tt | met |
+| logic_reset | at most 0 | 0 | tt | met |
+| flow_violations | at most 0 | 0 | tt | met |
+| flow_slack_slow | at least 0 ns | 0.89 ns | tt | met |
+| flow_slack_fast | at least 0 ns | 0.21 ns | tt | met |
+| cal_mismatch (project) | at most 0.6 mV | 0.231 mV | tt sample 1 | met |
+| residual_first_samples (project) | 4 of 4 | 4 of 4 | ss_cold, 4 samples | met |
+| trim_model_agreement (project) | at most 0.15 mV | 0.0199 mV | tt sample 28 | met |
+| switch_on_resistance (project) | at most 2 kohm | 1.73 kohm | ss_cold | met |
+| iq_output_spread (project) | at least 84.3, at most 234 uA | 79.9 uA | ss_cold vdd=1.62 | pending |
+| iq_output_range (project) | at most 2 | 1.88 | ss_cold vdd=1.98 | met |
+| class_ab_headroom (project) | at least 80 mV | 49.5 mV | ss_cold vdd=1.62 | pending |
+| enable_settle (project) | at most 2 us | 0.612 us | ss_cold | met |
+| step_time_step (project) | at most 0.5 % | 0.014 % | tt vdd=1.98 | met |
+| disable_current (project) | at most 1 uA | 0.596 uA | ff_hot | met |
+| zener_hold_ripple (project) | at most 1 mV | 0.247 mV | tt | met |
+
+The phase margin of 61.6 deg (ss_cold, 1.62 V, VDD/2) on the extracted blocks clears the 60 deg that the compensation was re-centred for, with 5.26 MHz (ss_hot, 1.98 V, VDD - 0.1 V) of bandwidth at the slowest corner. The loop bench reads seven common modes from 0.1 V to VDD - 0.1 V and every unity crossing at each, and the step bench runs on 2 ns time steps and reruns its worst edge at 1 ns.
+
+Each drawn block has a configuration of its own with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match with its schematic and one row on the block alone. In the CI runs of commits ca36cc1 and 41cc6c6, which drew the same blocks:
+
+| Block | Configuration | Size | Wiring capacitance | Row of its own | Verdict |
 |---|---|---|---|---|---|
-| residual_yield: residual offset at most 0.6 mV after calibration, by the model on each sample's transistor-level offset, bit steps and decision resolution | at least 38 of 40 (0.95) | 40 of 40 | ss_cold, 40 samples | extracted input stage | met |
-| offset_before_mid, _low, _high: offset before trim at VDD/2, 0.2 V, VDD - 0.2 V | reported | -4.29 to 4.75 mV, -4.56 to 5.26 mV, -3.50 to 6.09 mV | tt, 40 samples | extracted input stage | reported |
-| offset_after_mid, _low, _high: offset after trim at the same common modes | reported | -0.23 to 0.23 mV, -2.42 to 1.62 mV, -1.85 to 2.45 mV | tt, 40 samples | extracted input stage | reported |
-| gm_flat: input-stage gm deviation, 1.71 V and 1.98 V | at most 20% | 15.8% | ss_cold, 1.98 V | extracted input stage | met |
-| gm_low_supply: least gm at 1.62 V against mid-rail at 1.8 V | at least 60% | 84.1% | ss_cold | extracted input stage | met |
-| gm_flat_drawn (project row): the same deviation in the drawn block's own configuration | at most 20% | 15.8% | ss_cold, 1.98 V | extracted input stage | met |
-| dc_gain | at least 70 dB | 72.5 dB | ff_hot, 1.62 V | extracted input stage | met |
-| unity_gain_bandwidth | at least 5 MHz | 6.63 MHz | ff_hot, 1.62 V | extracted input stage | met |
-| phase_margin | at least 55 deg | 57.0 deg | ss_cold, 1.62 V | extracted input stage | met |
-| step_overshoot | at most 20% | 12.4% | ss_cold, 1.62 V | extracted input stage | met |
-| swing_high: distance from VDD sourcing 1 mA at 1.62 V | at most 100 mV | 14.4 mV | ss_hot | extracted input stage | met |
-| swing_low: distance from ground sinking 1 mA at 1.62 V | at most 100 mV | 6.5 mV | ss_hot | extracted input stage | met |
-| quiescent_current, including the 10 uA reference | at most 400 uA | 345 uA | tt | extracted input stage | met |
-| input_noise at 10 kHz, at the buffer's pins (stretch) | at most 40 nV/rtHz | 47.8 nV/rtHz | tt | extracted input stage | unmet, gates nothing |
-| startup: settling after a 10 us supply ramp | at most 10 us | 0 us | every corner | extracted input stage | met |
-| enable_settle (project row): settling after EN rises with the supply up | at most 2 us | 0.83 us | ff_cold | extracted input stage | met |
-| calibration_typical: whole circuit with logic | at most 0.6 mV | 0.058 mV | tt | extracted input stage | met |
-| cal_residual: nominal device, whole circuit with logic | at most 0.6 mV | 0.092 mV | ff_cold | extracted input stage | met |
-| cal_cycles: clock cycles from EN to DONE | at most 100 | 97.5 | every corner | extracted input stage | met |
-| cal_mismatch (project row): three seeded samples | at most 0.6 mV | 0.12 mV | tt, sample 2 | extracted input stage | met |
-| switch_on_resistance (project row): normal-mode gates over 0 V to VDD | at most 2 kohm | 1.73 kohm | ss_cold | schematic | met |
-| iq_output_spread (project row): output devices' quiescent current | 84.3 uA to 234 uA | 103 uA to 210 uA | ss_cold, ff_hot | extracted input stage | met |
-| zener_hold_ripple (project row): ripple on the Zener PMOS drain after a step near either rail | at most 1 mV | 0.0001 mV (no sustained ringing) | ff_cold | extracted input stage | met |
-| residual_first_samples (project row): the first four seeded samples at ss_cold, each within 0.6 mV | 4 of 4 | 4 of 4 | ss_cold, 4 samples | model on the extracted input stage | met |
-| trim_model_agreement (project row): model residual against the transistors' follower offset at the model's code | at most 0.15 mV | 0.019 mV | tt, sample 10 | model on the extracted input stage | met |
-| model_offset: model pre-trim offset against the transistors at code 32 | at most 0.15 mV | 0.015 mV | ff_hot | model against the extracted input stage | met |
-| model_code: model final code against the calibration transient | at most 1 step | 0 steps (32 and 32) | every corner | model against the extracted input stage | met |
-| logic_bench: failed checks of the search logic's bench (215 cases, 2429 checks) | 0 | 0 | tt | RTL in Icarus | met |
-| logic_reset: unknown outputs after reset, enables and aborts | 0 | 0 | tt | RTL in Icarus | met |
-| flow_violations: routing DRC and antenna violations | 0 | 0 | tt | RTL through the OpenROAD flow | met |
-| flow_slack_slow: worst setup or hold slack, ss, -40 C, 1.60 V Liberty, 5% derate | at least 0 ns | 0.89 ns (hold) | tt | RTL through the OpenROAD flow | met |
-| flow_slack_fast: worst setup or hold slack, ff, -40 C, 1.95 V Liberty, 5% derate | at least 0 ns | 0.21 ns (hold) | tt | RTL through the OpenROAD flow | met |
+| estrab_input | signoff/estrab_input.toml | 103.0 um by 65.1 um (6,710 um2) | 965 fF | gm_flat_drawn, at most 20%: 14.9% (ss_cold, 1.98 V) | PASS, layout fault caught by LVS |
+| estrab_fold | signoff/estrab_fold.toml | 45.5 um by 94.6 um (4,304 um2) | 432 fF | fold_rout_drawn, at least 5 Mohm: 2.35 Mohm (ff_hot, at GN), pending | OPEN |
+| estrab_bias | signoff/estrab_bias.toml | 79.6 um by 49.7 um (3,958 um2) | 350 fF | bias_lines_drawn, at most 12%: 9.2% (ss_cold) | PASS |
+| estrab_output | signoff/estrab_output.toml | 91.7 um by 94.6 um (8,671 um2) | 704 fF | output_gm_drawn, at least 2.8 mS: 4.04 mS (ss_hot) | PASS |
 
-The drawn input stage has a configuration of its own, signoff/estrab_input.toml. Its layout is drawn by layout/estrab_input.py with each matched set between dummies, the input pairs in orders that give both halves the same surroundings, and tracks written for the cell in met1 and met2 with its ports on the edges that face their neighbours. With the tracks redrawn and the ZM clamp and ENB port added, `signoff run signoff/estrab_input.toml -j 2` on 2026-12-21 gave SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS matching its schematic, 965 fF of extracted wiring capacitance on 6,710 um2 (103.0 um by 65.1 um), gm_flat_drawn at 14.9% at worst (ss_cold, 1.98 V), and the planted wrong-net fault of the layout script caught by LVS. The rows in the table above come from the CI run on the layout before the tracks were redrawn. doc/layout.rst gives the twin capacitances, centroid offsets and li1 runs before and after. The picture below comes from `make layout-png`.
+The blocks are drawn by layout/estrab_input.py, estrab_fold.py, estrab_bias.py and estrab_output.py on the finger arrays of layout/arrays.py, with tracks written for each cell, each matched set between dummies and the twin nets mirrored about their common net. They abut in a floor plan with the bias block over the other three, and each net between them carries one wire capacitor in circuits/estrab_amp.spice with its track length beside it. doc/layout.rst gives each block's twin capacitances, centroid offsets, longest li1 run and area, and for the input stage the same figures before its tracks were redrawn (INP and INN from 82.2 fF and 65.6 fF to 28.7 fF each, the longest li1 run from 49.5 um to 1.05 um, 13,631 um2 to 6,710 um2). The pictures below come from `make layout-png`.
 
 ![Drawn input stage](doc/estrab_input_layout.png)
 
-The summing stage is drawn too, by layout/estrab_fold.py, and has a configuration of its own, signoff/estrab_fold.toml, whose `signoff run signoff/estrab_fold.toml -j 2` on 2026-12-21 ended in SIGNOFF PASS. Its layout has zero DRC errors in both decks, matches its schematic in LVS, and measures 45.5 um by 94.6 um with 432 fF of wiring capacitance. Its project row fold_rout_drawn reads at least 7.40 Mohm of output resistance at GP and GN (ff_cold, at GN) against 5 Mohm. The benches of signoff/estrab.toml still simulate the summing stage's schematic, which no longer carries wire estimates. doc/layout.rst gives its arrangement, its twin-net capacitances and its ports.
-
 ![Drawn summing stage](doc/estrab_fold_layout.png)
 
-The output stage is drawn by layout/estrab_output.py and has a configuration of its own, signoff/estrab_output.toml, whose `signoff run signoff/estrab_output.toml -j 2` on 2026-12-21 ended in SIGNOFF PASS. Its layout has zero DRC errors in both decks, matches its schematic in LVS, and measures 89.7 um by 94.6 um with 688 fF of wiring capacitance. Its project row output_gm_drawn reads at least 4.09 mS of output-stage transconductance (ss_hot) against 2.8 mS. signoff/estrab.toml now names its layout, so its benches simulate the extracted output stage. The table above comes from the run before that change, and the whole configuration has not been run again since. doc/layout.rst gives its arrangement and its twin-net capacitances.
+![Drawn bias block](doc/estrab_bias_layout.png)
 
 ![Drawn output stage](doc/estrab_output_layout.png)
 
-The trim bench also prints each sample's mean trim step, 0.31 mV to 0.37 mV at ss_cold and 0.42 mV to 0.48 mV at tt, and its window gain, 979 to 1066 at ss_cold, which divides the latch offset (-13 mV to 11 mV) to under 13 uV at the input. The model bench's block figures at each corner (Gm 149 uS to 221 uS, mean trim step 0.34 mV to 0.58 mV, window gain 656 to 1218) are in its run log. The search logic's bench (`make logic`, also run by `make test`) checks 215 cases that the model's search wrote into tests/cases/logic_cases.txt, and the RTL lints clean in Verilator and synthesises in Yosys. The routed logic measures 59.9 um by 59.9 um on sky130hd.
+The trim bench also prints each sample's mean trim step, 0.32 mV to 0.38 mV at ss_cold and 0.43 mV to 0.49 mV at tt, and its window gain, which divides the latch offset to a few uV at the input. The search logic's bench (`make logic`, also run by `make test`) checks 215 cases that the model's search wrote into tests/cases/logic_cases.txt, and the RTL lints clean in Verilator and synthesises in Yosys. The routed logic measures 59.9 um by 59.9 um on sky130hd.
 
 ![Routed search logic](doc/estrab_cal_layout.png)
 
-The corner crossings that the five corners leave out (tt at -40 C and 85 C, ss with fast passives at 85 C, ff with slow passives at -40 C, and each corner at its other supply end) are run outside CI by `make crossings`, which writes doc/crossings.rst. Its last run on 2026-12-21 met every row at every crossing, after the nulling resistors were shortened for ff with slow passives.
+The corner crossings that the five corners leave out (tt at -40 C and 85 C, ss with fast passives at 85 C, ff with slow passives at -40 C, and each corner at its other supply end) are run outside CI by `make crossings`, which writes doc/crossings.rst. Its last full run on 2026-12-21 was made before the output stage and the bias block were drawn and before the class-AB stage changed, and it met every row at every crossing. On the present circuit only the loop bench was run again at ff with slow passives at -40 C (`signoff sim crossings/estrab_crossings.toml loop --corner ff_cold_slow_passives --at vdd=1.98`, 82.1 deg of phase margin and 5.8 MHz), because that crossing set the nulling resistors' length.
 
 ## Running it
 
@@ -110,7 +126,7 @@ Other targets:
 | `make plots` | rewrites the datasheet's table and pictures from the last `signoff run` in build/signoff |
 | `make signoff` | runs the whole sign-off of signoff/estrab.toml |
 
-`.ci/run` builds everything, runs `signoff run` on every configuration in signoff/, runs `make plots` and `make test`, and prints `signoff/pending`. On a clean clone with 8 cores it took 22 min 51 s on 2026-12-21.
+`.ci/run` builds everything, runs `signoff run` on every configuration in signoff/, runs `make plots` and `make test`, and prints `signoff/pending`. On a clean clone of commit 41cc6c6 with 8 cores it took 35 min 39 s and 222 CPU minutes on 2026-12-21 (`/usr/bin/time -v`), with another CI run on the same machine for its first ten minutes; a run of commit ca36cc1 alone, with the same benches, took 27 min 37 s and 177 CPU minutes.
 
 ## Layout of the repository
 
