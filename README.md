@@ -68,7 +68,7 @@ Every figure below comes from the CI run on a clean clone of commit 41cc6c6 on 2
 
 The phase margin of 61.6 deg (ss_cold, 1.62 V, VDD/2) on the extracted blocks clears the 60 deg that the compensation was re-centred for, with 5.26 MHz (ss_hot, 1.98 V, VDD - 0.1 V) of bandwidth at the slowest corner. The loop bench reads seven common modes from 0.1 V to VDD - 0.1 V and every unity crossing at each, and the step bench runs on 2 ns time steps and reruns its worst edge at 1 ns.
 
-Each drawn block has a configuration of its own with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match with its schematic and one row on the block alone. In the CI runs of commits ca36cc1 and 41cc6c6, which drew the same blocks:
+Each drawn block has a configuration of its own with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match with its schematic and one row on the block alone. In the same CI run:
 
 | Block | Configuration | Size | Wiring capacitance | Row of its own | Verdict |
 |---|---|---|---|---|---|
