@@ -39,25 +39,25 @@ let levels[8] = supply - 0.05
 let levels[9] = supply
 let span = 4.5e-6
 let points = vector(40)
-let k = 0
-while k < 10
-  let j = 4*k
-  let points[j] = k*span
-  let points[j+1] = levels[k] - 0.02
-  if k > 0
-    let points[j+1] = levels[k-1]
-  end
-  let points[j+2] = k*span + 10e-9
-  let points[j+3] = levels[k]
-  let k = k + 1
-end
-let points[0] = 0.5e-6
-let points[2] = 0.51e-6
 let start = levels[0] - 0.02
 if start < 0
   let start = 0
 end
-let points[1] = start
+let previous = start
+let k = 0
+while k < 10
+  let j = 4*k
+  let at = k*span
+  if k = 0
+    let at = 0.5e-6
+  end
+  let points[j] = at
+  let points[j+1] = previous
+  let points[j+2] = at + 10e-9
+  let points[j+3] = levels[k]
+  let previous = levels[k]
+  let k = k + 1
+end
 * At VDD the Zener PMOS is nearly off and ZD settles over about 10 us, so the last level is
 * held three times as long.
 let stop = 12*span
