@@ -219,7 +219,7 @@ EN must change on a falling clock edge, because estrab_cal samples it without a 
      - 32
      - 0
 
-DONE rises 97.5 clock periods after EN, and the code then holds until EN falls. OUT is not valid while CAL is high, because it swings towards a rail in each open-loop window. Wait for DONE before you use the output. The trim code is lost when EN falls, so every enable runs a new calibration.
+DONE rises 97.5 clock periods after EN, and the code then holds until EN falls. OUT is not valid while CAL is high, because it swings towards a rail in each open-loop window. Wait for DONE, and then for OUT to settle from the last open-loop window, before you use the output. The calibration bench reads the residual from 5 us after DONE. The trim code is lost when EN falls, so every enable runs a new calibration.
 
 Electrical characteristics
 --------------------------
@@ -266,7 +266,7 @@ The table below is written by ``make plots`` (doc/plots.py) from the last sign-o
 
 .. include:: datasheet_table.rst
 
-The trim bench also prints each sample's mean trim step, which was 0.31 mV to 0.37 mV at ss_cold and 0.42 mV to 0.48 mV at tt in the CI run of 2026-12-21 (commit 0876dc3), against 0.5 mV nominal. Corners outside the five (tt at -40 C and 85 C, ss with fast passives at 85 C, ff with slow passives at -40 C, and each corner at its other supply end) are covered by the corner crossings report, whose run of 2026-12-21 met every row.
+The trim bench also prints each sample's mean trim step, which was 0.31 mV to 0.37 mV at ss_cold and 0.42 mV to 0.48 mV at tt in the CI run of 2026-12-21 (commit 0876dc3), against 0.5 mV nominal. Corners outside the five (tt at -40 C and 85 C, ss with fast passives at 85 C, ff with slow passives at -40 C, and each corner at its other supply end) are covered by the corner crossings report, whose last full run was made before the signal path was drawn. On the present circuit dc_gain at 0.1 V from ground also fails at tt, 85 C.
 
 Typical curves
 --------------
@@ -396,6 +396,7 @@ Known limits
 ------------
 
 - The input noise at 10 kHz misses the stretch limit of 40 nV/rtHz at typical (input_noise in the table). The row gates nothing. The figure is from ``.noise`` on the buffer as a follower at its pins.
-- At ff, 85 C and 1.62 V the open-loop gain at 0.1 V from ground is 64.4 dB, short of the 70 dB of dc_gain, which the sign-off lists as pending. From 0.3 V up it is at least 71.5 dB there.
+- At ff, 85 C and 1.62 V the open-loop gain at 0.1 V from ground is 64.4 dB, short of the 70 dB of dc_gain, which the sign-off lists as pending. From 0.3 V up it is at least 71.5 dB there. It is also short of 70 dB at 0.1 V at ff, 85 C, 1.98 V and at tt, 85 C at both supply ends.
 - At ss, -40 C and 1.62 V the floating class-AB pair has only about 50 mV across it near the top of the output range, and the output devices carry 80 uA at mid-rail (iq_output_spread, pending), so the floating NMOS is not saturated there (class_ab_headroom, pending). The output devices' current still stays within a factor of two of its mid-rail value over the output range (iq_output_range).
+- The residual offset holds at the temperature of the last enable. A code found at -40 C leaves 11 of 40 samples above 0.6 mV at 27 C (design review, finding 21), so take EN low and high again after the temperature changes.
 - The offset is trimmed at VDD/2 only. At 0.2 V from either rail the residual is larger (offset_after_low and offset_after_high in the table), because each pair has its own offset and the trim corrects their mix at mid-rail.

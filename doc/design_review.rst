@@ -257,3 +257,8 @@ The signed-off buffer was read and run again as a tape-out review would, block b
      - model_code shown at midscale only
      - Not changed yet: one draw a sample in every deck is the next version's work.
      - none yet
+   * - own
+     - The datasheet read OUT as valid at DONE, omitted that the residual holds only at the calibration temperature, and claimed dc_gain met at every crossing.
+     - misleads users
+     - Datasheet and README corrected.
+     - none: no bench reads OUT at DONE

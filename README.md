@@ -91,7 +91,7 @@ The trim bench also prints each sample's mean trim step, 0.32 mV to 0.38 mV at s
 
 ![Routed search logic](doc/estrab_cal_layout.png)
 
-The corner crossings that the five corners leave out (tt at -40 C and 85 C, ss with fast passives at 85 C, ff with slow passives at -40 C, and each corner at its other supply end) are run outside CI by `make crossings`, which writes doc/crossings.rst. Its last full run on 2026-12-21 was made before the output stage and the bias block were drawn and before the class-AB stage changed, and it met every row at every crossing. On the present circuit only the loop bench was run again at ff with slow passives at -40 C (`signoff sim crossings/estrab_crossings.toml loop --corner ff_cold_slow_passives --at vdd=1.98`, 82.1 deg of phase margin and 5.8 MHz), because that crossing set the nulling resistors' length.
+The corner crossings that the five corners leave out (tt at -40 C and 85 C, ss with fast passives at 85 C, ff with slow passives at -40 C, and each corner at its other supply end) are run outside CI by `make crossings`, which writes doc/crossings.rst. Its last full run on 2026-12-21 was made before the output stage and the bias block were drawn and before the class-AB stage changed, and it met every row at every crossing. On the present circuit dc_gain at 0.1 V from ground fails at tt, 85 C. On the present circuit only the loop bench was run again at ff with slow passives at -40 C (`signoff sim crossings/estrab_crossings.toml loop --corner ff_cold_slow_passives --at vdd=1.98`, 82.1 deg of phase margin and 5.8 MHz), because that crossing set the nulling resistors' length.
 
 ## Running it
 
